@@ -1,0 +1,106 @@
+* Rm-C stage 1: carries the Q code and most of the chain gain
+
+.subckt rmc_stage1 VDD VSS SNSP SNSN CARB VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0
++ QTRIM2 QTRIM1 QTRIM0 O1P O1N
+
+* SENSE NODES
+XCBP SNSP CARB sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62        ; 2 pF, equal to the sensor's rest value
+XCBN SNSN CARB sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corner well below 500 kHz with 9 pF
+XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
+
+* INPUT CAPACITOR CD
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66           ; 2.13 pF at code 0
+XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66
+XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.1422 wsw=0.42
+XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.1422 wsw=0.42
+
+* GATE NODE
+* Cg sets Cd/(Cd + Cg) near 0.23, so full scale stays inside the pair's 25 mV budget
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=65.83 l=65.83            ; 8.67 pF at code 0
+XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=65.83 l=65.83
+XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5778 wsw=0.58
+XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5778 wsw=0.58
+XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, margin on B at QTRIM 7
+XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+
+* FEEDBACK RESISTOR
+* one unit per side, about 300 kohm: r = gm/gf near 100
+* The NMOS gate rides at half the output swing through CX/CY, so the channel's mid-point
+* overdrive stays constant. A plain VCN gate rectifies the swing into a 40 mV common-mode shift.
+XFNP G1P FGP O1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak enough to stay under target at ff_hot
+XCXP O1P FGP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8             ; 0.5 pF, 20x the gate
+XCYP FGP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XRFP VCN FGP VSS sky130_fd_pr__res_high_po w=0.35 l=4300          ; 4 Mohm, 3 deg at 500 kHz
+XFNN G1N FGN O1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCXN O1N FGN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCYN FGN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
+
+* INVERTERS
+* wide pfet keeps |VGS| low for headroom at ss_cold; lvt nfet for the same reason
+XMPP O1P G1P VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=34.8 pd=223.2 ps=267.8   ; 20 bias units, 20 uA
+
+* Q CURRENT SOURCES
+XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; one unit, 1 uA
+XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CROSS-COUPLED PAIR
+* gates driven through a 0.13 divider so their swing stays near 25 mV at full scale;
+* the resistor carries the opposite output's DC level to the gate
+XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XRXP O1N XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                 ; 2 Mohm, 7 deg at 500 kHz
+XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+XRXN O1P XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
+* QTRIM segments, weights 1 2 4 of a 7 um unit
+* A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OUTPUT NODE
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=40.82 l=40.82             ; 3.33 pF at code 0
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=40.82 l=40.82
+XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.2222 wsw=0.42
+XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.2222 wsw=0.42
+
+* WIRE LOADS
+CWG1P G1P VSS 5f
+CWG1N G1N VSS 5f
+CWO1P O1P VSS 5f
+CWO1N O1N VSS 5f
+CWXGP XGP VSS 5f
+CWXGN XGN VSS 5f
+CWFGP FGP VSS 5f
+CWFGN FGN VSS 5f
+CWT1 T1 VSS 5f
+CWQG0P QG0P VSS 5f
+CWQG1P QG1P VSS 5f
+CWQG2P QG2P VSS 5f
+CWQG0N QG0N VSS 5f
+CWQG1N QG1N VSS 5f
+CWQG2N QG2N VSS 5f
+.ends rmc_stage1

@@ -1,0 +1,24 @@
+* TALC top level: bias, core and demodulator with the wire loads between them
+
+.subckt talc VDD VSS CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
++ OUTP OUTN
+XBIAS VDD VSS IREF VCN VCP VBN VBQ talc_bias
+XCORE VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
++ AOUTP AOUTN talc_core
+XDEMOD VDD VSS CAR AOUTP AOUTN OUTP OUTN talc_demod
+
+* WIRE LOADS
+CWVCN VCN VSS 20f
+CWVCP VCP VSS 20f
+CWVBN VBN VSS 20f
+CWVBQ VBQ VSS 20f
+CWAOUTP AOUTP VSS 20f
+CWAOUTN AOUTN VSS 20f
+CWCAR CAR VSS 20f
+CWCARB CARB VSS 20f
+CWSNSP SNSP VSS 20f
+CWSNSN SNSN VSS 20f
+CWIREF IREF VSS 20f
+CWOUTP OUTP VSS 20f
+CWOUTN OUTN VSS 20f
+.ends talc

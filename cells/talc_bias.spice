@@ -1,0 +1,47 @@
+.subckt talc_bias VDD VSS IREF VCN VCP VBN VBQ
+
+* REFERENCE DIODE
+Xdiode IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one core tail unit, so VBN gives 1 uA a unit
+* The strap keeps the diode on its own pin. VBN carries only gate current, so it sits at the IREF level.
+Xstrap IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; short strap, the VBN line stays well damped
+
+* Q SOURCE BIAS
+Xqsink VBQ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; unit copy, 1 uA
+Xqdiode VBQ VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one Q source unit
+
+* COMMON-MODE COPY
+Xcommon common common VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; stage-1 pfet current density at 0.63 uA
+* The shift resistor drops half the replica drop, so the replica straddles the copied level.
+Xshift common foot VSS sky130_fd_pr__res_high_po w=0.35 l=48 ; 0.63 uA times 48 k equals 0.2 uA times 150 k
+Xsink foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; unit copy, 1 uA for the copy and both branches
+
+* REPLICA AND REFERENCE
+Xsource sense VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 0.2 uA, 60 mV across 300 k
+Xrep sense VCN foot VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; core feedback unit
+Xrepp sense VCP foot VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; core feedback unit
+Xrefsource reference VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches the replica source
+Xref reference foot VSS sky130_fd_pr__res_high_po w=0.35 l=300.5 ; 300 k at tt with the head
+
+* SERVO AMPLIFIER
+Xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a unit, about 0.45 uA
+Xinplus mirror sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low VGS, tail keeps headroom at ss_cold
+Xinminus VCN reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the plus input
+Xload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, VCN reaches VDD - 80 mV
+* The output load is 30 % wider than the mirror diode. The amplifier gain is only about 160, and the skew
+* cancels the input offset it would need to hold VCN some 0.8 V above the mirror node.
+Xloadout VCN mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; skewed, see above
+Xcomp VCN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; dominant pole, about 4 pF
+
+* VCP TIE
+* A netlist cannot join two ports, so VCP is held at VSS by a short poly strap. It carries no DC current.
+Xtie VCP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; short strap
+
+* WIRE LOADS
+CWCOMMON common VSS 5f
+CWFOOT foot VSS 5f
+CWSENSE sense VSS 5f
+CWREFERENCE reference VSS 5f
+CWTAIL tail VSS 5f
+CWMIRROR mirror VSS 5f
+
+.ends talc_bias

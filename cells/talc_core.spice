@@ -1,0 +1,16 @@
+* TALC core: Rm-C stages 1 and 2 with their trim arrays
+
+.include rmc_ftrim.spice
+.include rmc_stage1.spice
+.include rmc_stage2.spice
+
+.subckt talc_core VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0
++ QTRIM2 QTRIM1 QTRIM0 AOUTP AOUTN
+XS1 VDD VSS SNSP SNSN CARB VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
++ O1P O1N rmc_stage1
+XS2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 AOUTP AOUTN rmc_stage2
+
+* WIRE LOADS
+CWO1P O1P VSS 5f
+CWO1N O1N VSS 5f
+.ends talc_core

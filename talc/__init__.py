@@ -1,0 +1,1 @@
+"""Measurement and bench code for the TALC capacitive-sensor front end."""

@@ -1,0 +1,116 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from talc import measure, spice
+
+CARRIER_HZ = 500e3
+PERIOD = 1 / CARRIER_HZ
+CARRIER_V = 1.8
+SENSOR_F = 2e-12
+PARASITIC_F = 5e-12
+FTRIM_CODES = range(16)
+QTRIM_NOMINAL = 4
+SWEEP = "ac dec 200 150k 2.5meg"
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def trim_sources(ftrim, qtrim, vdd):
+    lines = [f"VF{3 - k} FTRIM{3 - k} 0 {vdd * b}" for k, b in enumerate(bits(ftrim, 4))]
+    lines += [f"VQ{2 - k} QTRIM{2 - k} 0 {vdd * b}" for k, b in enumerate(bits(qtrim, 3))]
+    return "\n".join(lines)
+
+
+def set_ftrim(ftrim, vdd):
+    return "\n".join(f"alter @VF{3 - k}[dc] = {vdd * b}" for k, b in enumerate(bits(ftrim, 4)))
+
+
+def carrier(kind):
+    """Carrier and its complement through the bench's 1 kohm, as AC drive or a running square wave."""
+    if kind == "ac":
+        drive = (f"VCAR CARS 0 dc {CARRIER_V} ac 1\n"
+                 f"VCARB CARBS 0 dc 0 ac 1 180")
+    else:
+        width = PERIOD / 2 - 20e-9
+        drive = (f"VCAR CARS 0 pulse(0 {CARRIER_V} 0 20n 20n {width:.4g} {PERIOD:.4g})\n"
+                 f"VCARB CARBS 0 pulse({CARRIER_V} 0 0 20n 20n {width:.4g} {PERIOD:.4g})")
+    # the source resistors stay silent in .noise
+    return drive + "\nRCAR CARS CAR 1k noisy=0\nRCARB CARBS CARB 1k noisy=0"
+
+
+def circuit(dcap, ftrim, qtrim, kind, vdd):
+    """The whole circuit with the sensor model, reference current and output loads."""
+    return f"""
+VDD VDD 0 {vdd}
+VREF REFS 0 {vdd}
+IREF REFS IREF 1u
+{carrier(kind)}
+CSP CAR SNSP {SENSOR_F + dcap:.6g}
+CSN CAR SNSN {SENSOR_F - dcap:.6g}
+CPP SNSP 0 {PARASITIC_F:.6g}
+CPN SNSN 0 {PARASITIC_F:.6g}
+{trim_sources(ftrim, qtrim, vdd)}
+XTALC VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN talc
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+"""
+
+
+def deck(title, body, control):
+    top = Path(__file__).resolve().parent.parent / "cells" / "talc.spice"
+    return f"{title}\n{spice.header()}.include {top}\n{body}\n.control\n{control}\n.endc\n.end\n"
+
+
+def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL):
+    """AC response of every FTRIM code in one run: code -> (freq, carrier response, sense response)."""
+    steps = []
+    for code in FTRIM_CODES:
+        steps.append(f"{set_ftrim(code, vdd)}\n{SWEEP}\n"
+                     f"let rc = mag(v(xtalc.aoutp) - v(xtalc.aoutn))\n"
+                     f"let rs = mag(v(snsp) - v(snsn))\n"
+                     f"wrdata code{code:02d}.txt rc rs")
+    control = "set wr_singlescale\n" + "\n".join(steps)
+    text = deck("tune sweep", circuit(dcap, 0, qtrim, "ac", vdd), control)
+    spice.run(text, folder, "sweep")
+    responses = {}
+    for code in FTRIM_CODES:
+        table = spice.read_table(Path(folder) / f"code{code:02d}.txt", 3)
+        responses[code] = table[:, 0], table[:, 1], table[:, 2]
+    return responses
+
+
+def search(responses, target=CARRIER_HZ):
+    """Best FTRIM code by the carrier-to-output peak, with every code's centre frequency."""
+    centres = {}
+    for code, (freq, carrier_response, _) in responses.items():
+        try:
+            centres[code], _ = measure.peak(freq, carrier_response)
+        except measure.MeasureError:
+            centres[code] = None
+    code, error_pct = measure.best_code(centres, target)
+    return code, error_pct, centres
+
+
+def emit(name, value):
+    if value is None or not np.isfinite(value):
+        raise measure.MeasureError(f"{name} has no value")
+    print(f"{name} = {value:.6g}")
+
+
+def main(job):
+    """Run a bench body; a failed simulation or measurement ends with a message and exit code 1."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        job(folder, supply())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

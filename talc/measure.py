@@ -1,0 +1,96 @@
+"""Figures of a bandpass response and of a transfer line."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A response that cannot give the requested figure."""
+
+
+def _checked(freq, mag):
+    freq = np.asarray(freq, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if freq.ndim != 1 or freq.shape != mag.shape or freq.size < 5:
+        raise MeasureError("response needs matching frequency and magnitude vectors of 5 points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag))):
+        raise MeasureError("response holds a value that is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    return freq, mag
+
+
+def peak(freq, mag):
+    """Peak frequency and height, by a parabola through the top three points in log frequency.
+
+    A peak on either end of the sweep is an error: the true peak lies outside.
+    """
+    freq, mag = _checked(freq, mag)
+    top = int(np.argmax(mag))
+    if top == 0 or top == freq.size - 1:
+        raise MeasureError("the peak lies on the edge of the sweep")
+    x = np.log(freq[top - 1:top + 2])
+    y = mag[top - 1:top + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return float(freq[top]), float(mag[top])
+    offset = -b / (2 * a)
+    return float(freq[top] * np.exp(offset)), float(c - b * b / (4 * a))
+
+
+def _crossing(freq, mag, level, start, step):
+    index = start
+    while 0 <= index + step < freq.size:
+        nxt = index + step
+        if mag[nxt] <= level < mag[index] or mag[nxt] < level <= mag[index]:
+            # linear in log frequency between the two points
+            t = (mag[index] - level) / (mag[index] - mag[nxt])
+            return float(np.exp(np.log(freq[index]) + t * (np.log(freq[nxt]) - np.log(freq[index]))))
+        index = nxt
+    raise MeasureError("the response does not fall 3 dB on both sides inside the sweep")
+
+
+def bandwidth(freq, mag):
+    """Lower and upper -3 dB frequencies around the highest point."""
+    freq, mag = _checked(freq, mag)
+    _, height = peak(freq, mag)
+    level = height / np.sqrt(2)
+    top = int(np.argmax(mag))
+    return _crossing(freq, mag, level, top, -1), _crossing(freq, mag, level, top, +1)
+
+
+def centre_and_q(freq, mag):
+    """Centre frequency (interpolated peak) and loaded Q, centre over -3 dB bandwidth."""
+    f0, _ = peak(freq, mag)
+    low, high = bandwidth(freq, mag)
+    return f0, f0 / (high - low)
+
+
+def best_code(centres, target):
+    """Code whose centre frequency lies nearest the target, with its error in percent.
+
+    centres maps code to centre frequency; codes with no centre (None) are skipped.
+    """
+    found = {code: f for code, f in centres.items() if f is not None}
+    if not found:
+        raise MeasureError("no code has a centre frequency")
+    code = min(found, key=lambda c: (abs(found[c] - target), c))
+    return code, 100.0 * (found[code] - target) / target
+
+
+def linearity(x, y):
+    """Largest deviation of y from its least-squares line in x, in percent of the span.
+
+    The span is the fitted line's rise over the x range, so a flat or falling fit is an error.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise MeasureError("linearity needs three points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("linearity input holds a value that is not finite")
+    slope, offset = np.polyfit(x, y, 1)
+    span = slope * (x.max() - x.min())
+    if span <= 0:
+        raise MeasureError("the transfer line does not rise")
+    deviation = y - (slope * x + offset)
+    return float(100.0 * np.max(np.abs(deviation)) / span)

@@ -1,0 +1,60 @@
+import re
+
+import numpy as np
+
+from talc import bench, measure, spice
+
+POINTS_FF = (-200, -100, 0, 100, 200)
+SETTLE = 130e-6
+AVERAGE = 10 * bench.PERIOD
+RESULT = re.compile(r"^RESULT (\w+) (\S+)$", re.MULTILINE)
+
+
+def transients(folder, vdd, code):
+    """Five read-outs in one run; the stage gate swings are taken at +200 fF."""
+    stop = SETTLE + AVERAGE
+    gates = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2"}
+    steps = []
+    for point in POINTS_FF:
+        name = f"out_{'m' if point < 0 else 'p'}{abs(point)}"
+        dcap = point * 1e-15
+        steps.append(f"""alter CSP = {bench.SENSOR_F + dcap:.6g}
+alter CSN = {bench.SENSOR_F - dcap:.6g}
+tran 20n {stop:.6g} 0 20n
+let out = v(outp) - v(outn)
+meas tran {name} avg out from={SETTLE:.6g} to={stop:.6g}
+echo RESULT {name} $&{name}""")
+    for label, node in gates.items():
+        steps.append(f"""let {label} = v({node}p) - v({node}n)
+meas tran {label}_top max {label} from={SETTLE:.6g} to={stop:.6g}
+meas tran {label}_bottom min {label} from={SETTLE:.6g} to={stop:.6g}
+echo RESULT {label}_top $&{label}_top
+echo RESULT {label}_bottom $&{label}_bottom""")
+    body = bench.circuit(0.0, code, bench.QTRIM_NOMINAL, "pulse", vdd)
+    log = spice.run(bench.deck("readout", body, "\n".join(steps)), folder, "readout")
+    found = {name: float(value) for name, value in RESULT.findall(log)}
+    expected = [f"out_{'m' if p < 0 else 'p'}{abs(p)}" for p in POINTS_FF]
+    expected += [f"{g}_{end}" for g in gates for end in ("top", "bottom")]
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise spice.SimulationError(f"readout log lacks {', '.join(missing)}")
+    return found
+
+
+def readout(folder, vdd):
+    responses = bench.sweep_codes(folder, vdd)
+    code, _, _ = bench.search(responses)
+    found = transients(folder, vdd, code)
+    outputs = [found[f"out_{'m' if p < 0 else 'p'}{abs(p)}"] for p in POINTS_FF]
+
+    bench.emit("best_code", code)
+    bench.emit("span_mv", 1e3 * (outputs[-1] - outputs[0]))
+    bench.emit("linearity_pct", measure.linearity(POINTS_FF, outputs))
+    for index, point in enumerate(POINTS_FF):
+        bench.emit(f"out_{'m' if point < 0 else 'p'}{abs(point)}_mv", 1e3 * outputs[index])
+    for label in ("gate1", "gate2"):
+        bench.emit(f"{label}_mv", 1e3 * (found[f"{label}_top"] - found[f"{label}_bottom"]) / 2)
+
+
+if __name__ == "__main__":
+    bench.main(readout)
