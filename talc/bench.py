@@ -14,6 +14,7 @@ PARASITIC_F = 5e-12
 FTRIM_CODES = range(16)
 QTRIM_NOMINAL = 4
 SWEEP = "ac dec 200 150k 2.5meg"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def bits(code, width):
@@ -24,50 +25,32 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def trim_sources(ftrim, qtrim, vdd):
-    lines = [f"VF{3 - k} FTRIM{3 - k} 0 {vdd * b}" for k, b in enumerate(bits(ftrim, 4))]
-    lines += [f"VQ{2 - k} QTRIM{2 - k} 0 {vdd * b}" for k, b in enumerate(bits(qtrim, 3))]
-    return "\n".join(lines)
-
-
 def set_ftrim(ftrim, vdd):
     return "\n".join(f"alter @VF{3 - k}[dc] = {vdd * b}" for k, b in enumerate(bits(ftrim, 4)))
 
 
 def carrier(kind):
-    """Carrier and its complement through the bench's 1 kohm, as AC drive or a running square wave."""
+    """Carrier and its complement, as AC drive or a running square wave."""
     if kind == "ac":
-        drive = (f"VCAR CARS 0 dc {CARRIER_V} ac 1\n"
-                 f"VCARB CARBS 0 dc 0 ac 1 180")
-    else:
-        width = PERIOD / 2 - 20e-9
-        drive = (f"VCAR CARS 0 pulse(0 {CARRIER_V} 0 20n 20n {width:.4g} {PERIOD:.4g})\n"
-                 f"VCARB CARBS 0 pulse({CARRIER_V} 0 0 20n 20n {width:.4g} {PERIOD:.4g})")
-    # the source resistors stay silent in .noise
-    return drive + "\nRCAR CARS CAR 1k noisy=0\nRCARB CARBS CARB 1k noisy=0"
+        return (f"VCAR CARS 0 dc {CARRIER_V} ac 1\n"
+                f"VCARB CARBS 0 dc 0 ac 1 180")
+    width = PERIOD / 2 - 20e-9
+    return (f"VCAR CARS 0 pulse(0 {CARRIER_V} 0 20n 20n {width:.4g} {PERIOD:.4g})\n"
+            f"VCARB CARBS 0 pulse({CARRIER_V} 0 0 20n 20n {width:.4g} {PERIOD:.4g})")
 
 
-def circuit(dcap, ftrim, qtrim, kind, vdd):
-    """The whole circuit with the sensor model, reference current and output loads."""
-    return f"""
-VDD VDD 0 {vdd}
-VREF REFS 0 {vdd}
-IREF REFS IREF 1u
-{carrier(kind)}
-CSP CAR SNSP {SENSOR_F + dcap:.6g}
-CSN CAR SNSN {SENSOR_F - dcap:.6g}
-CPP SNSP 0 {PARASITIC_F:.6g}
-CPN SNSN 0 {PARASITIC_F:.6g}
-{trim_sources(ftrim, qtrim, vdd)}
-XTALC VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN talc
-CLP OUTP 0 2p
-CLN OUTN 0 2p
-"""
+def circuit(dcap, ftrim, qtrim, kind):
+    """The whole circuit in the project's fixture, with the trim codes and capacitance step."""
+    names = [f"ft{3 - k}={b}" for k, b in enumerate(bits(ftrim, 4))]
+    names += [f"qt{2 - k}={b}" for k, b in enumerate(bits(qtrim, 3))]
+    return (f".param dcap={dcap:.6g} {' '.join(names)}\n"
+            f".include {ROOT / 'benches' / 'fixture.spice'}\n"
+            f"VDD VDD 0 {{vdd}}\nVREF REFS 0 {{vdd}}\nIREF REFS IREF 1u\n{carrier(kind)}\n")
 
 
 def deck(title, body, control):
-    top = Path(__file__).resolve().parent.parent / "cells" / "talc.spice"
-    return f"{title}\n{spice.header()}.include {top}\n{body}\n.control\n{control}\n.endc\n.end\n"
+    return (f"{title}\n{spice.header()}.include {ROOT / 'cells' / 'talc.spice'}\n"
+            f"{body}\n.control\n{control}\n.endc\n.end\n")
 
 
 def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL):
@@ -79,7 +62,7 @@ def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL):
                      f"let rs = mag(v(snsp) - v(snsn))\n"
                      f"wrdata code{code:02d}.txt rc rs")
     control = "set wr_singlescale\n" + "\n".join(steps)
-    text = deck("tune sweep", circuit(dcap, 0, qtrim, "ac", vdd), control)
+    text = deck("tune sweep", circuit(dcap, 0, qtrim, "ac"), control)
     spice.run(text, folder, "sweep")
     responses = {}
     for code in FTRIM_CODES:

@@ -13,7 +13,7 @@ RESULT = re.compile(r"^RESULT (\w+) (\S+)$", re.MULTILINE)
 def transients(folder, vdd, code):
     """Five read-outs in one run; the stage gate swings are taken at +200 fF."""
     stop = SETTLE + AVERAGE
-    gates = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2"}
+    gates = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2", "cross1": "xtalc.xcore.xs1.xg"}
     steps = []
     for point in POINTS_FF:
         name = f"out_{'m' if point < 0 else 'p'}{abs(point)}"
@@ -30,7 +30,7 @@ meas tran {label}_top max {label} from={SETTLE:.6g} to={stop:.6g}
 meas tran {label}_bottom min {label} from={SETTLE:.6g} to={stop:.6g}
 echo RESULT {label}_top $&{label}_top
 echo RESULT {label}_bottom $&{label}_bottom""")
-    body = bench.circuit(0.0, code, bench.QTRIM_NOMINAL, "pulse", vdd)
+    body = bench.circuit(0.0, code, bench.QTRIM_NOMINAL, "pulse")
     log = spice.run(bench.deck("readout", body, "\n".join(steps)), folder, "readout")
     found = {name: float(value) for name, value in RESULT.findall(log)}
     expected = [f"out_{'m' if p < 0 else 'p'}{abs(p)}" for p in POINTS_FF]
@@ -47,12 +47,16 @@ def readout(folder, vdd):
     found = transients(folder, vdd, code)
     outputs = [found[f"out_{'m' if p < 0 else 'p'}{abs(p)}"] for p in POINTS_FF]
 
+    lines = [f"best FTRIM code {code}, QTRIM {bench.QTRIM_NOMINAL}", "dcap_ff  out_mv"]
+    lines += [f"{point:7d}  {1e3 * value:8.2f}" for point, value in zip(POINTS_FF, outputs)]
+    (folder / "transfer.txt").write_text("\n".join(lines) + "\n")
+
     bench.emit("best_code", code)
     bench.emit("span_mv", 1e3 * (outputs[-1] - outputs[0]))
     bench.emit("linearity_pct", measure.linearity(POINTS_FF, outputs))
     for index, point in enumerate(POINTS_FF):
         bench.emit(f"out_{'m' if point < 0 else 'p'}{abs(point)}_mv", 1e3 * outputs[index])
-    for label in ("gate1", "gate2"):
+    for label in ("gate1", "gate2", "cross1"):
         bench.emit(f"{label}_mv", 1e3 * (found[f"{label}_top"] - found[f"{label}_bottom"]) / 2)
 
 

@@ -19,7 +19,7 @@ wrdata demod_noise.txt onoise_spectrum
 ac lin 3 499k 501k
 let hs = mag((v(xtalc.aoutp) - v(xtalc.aoutn)) / (v(snsp) - v(snsn)))
 wrdata sense_gain.txt hs"""
-    body = ".options sparse\n" + bench.circuit(100e-15, code, bench.QTRIM_NOMINAL, "ac", vdd)
+    body = ".options sparse\n" + bench.circuit(100e-15, code, bench.QTRIM_NOMINAL, "ac")
     spice.run(bench.deck("tune noise", body, control), folder, "noise")
     amp = spice.read_table(folder / "amp_noise.txt", 2)
     demod = spice.read_table(folder / "demod_noise.txt", 2)

@@ -1,0 +1,24 @@
+supply power while reading out
+.include cells/talc_core.spice
+.include cells/talc_bias.spice
+.include cells/talc_demod.spice
+.include cells/talc.spice
+.param dcap=100f ft3=0 ft2=1 ft1=1 ft0=1 qt2=1 qt1=0 qt0=0
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
+VDD VDD 0 {vdd}
+VREF REFS 0 {vdd}
+IREF REFS IREF 1u
+VCAR CARS 0 pulse(0 1.8 0 20n 20n 980n 2u)
+VCARB CARBS 0 pulse(1.8 0 0 20n 20n 980n 2u)
+
+.control
+save i(vdd) vdd
+tran 20n 50u 0 20n
+meas tran supply_current avg i(vdd) from=30u to=50u
+meas tran supply avg v(vdd) from=30u to=50u
+let power = -supply_current * supply * 1e6
+echo "power_uw = $&power"
+.endc
+.end
