@@ -42,9 +42,9 @@ XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
 * INVERTERS
 * wide pfet keeps |VGS| low for headroom at ss_cold; lvt nfet for the same reason
 XMPP O1P G1P VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
 XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
+XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
 XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=34.8 pd=223.2 ps=267.8   ; 20 bias units, 20 uA
 
 * Q CURRENT SOURCES
@@ -52,32 +52,35 @@ XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CROSS-COUPLED PAIR
-* gates driven through a 0.13 divider so their swing stays near 25 mV at full scale;
-* the resistor carries the opposite output's DC level to the gate
+* gates driven through a 0.13 divider so their swing stays near 25 mV at full scale
 XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XRXP O1N XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                 ; 2 Mohm, 7 deg at 500 kHz
 XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XRXN O1P XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
-* QTRIM segments, weights 1 2 4 of a 7 um unit
+* The gates take their DC from the outputs' common-mode tap. Taken from the opposite output, the
+* bias resistor passes signal beside XCA and leads the gate drive by 30 deg, which detunes with level.
+XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Mohm, 0.2 uS on each output
+XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
+XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                  ; 2 Mohm
+XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
+* QTRIM segments, weights 1 2 4 of a 4 um unit
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
-XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -94,6 +97,7 @@ CWO1P O1P VSS 5f
 CWO1N O1N VSS 5f
 CWXGP XGP VSS 5f
 CWXGN XGN VSS 5f
+CWXCM XCM VSS 5f
 CWFGP FGP VSS 5f
 CWFGN FGN VSS 5f
 CWT1 T1 VSS 5f

@@ -3,29 +3,29 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=20 l=20             ; 0.8 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0533 wsw=0.42
-XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0533 wsw=0.42
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=17.79 l=17.79             ; 0.633 pF at code 0
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=17.79 l=17.79
+XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0422 wsw=0.42
+XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0422 wsw=0.42
 
 * GATE NODE
 * Cd/(Cd + Cg) near 0.046 holds the pair's swing to 25 mV with stage 1 at full scale
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46            ; 12 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=77.46 l=77.46
-XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.8 wsw=0.8
-XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.8 wsw=0.8
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=65.07 l=65.07            ; 8.47 pF at code 0
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=65.07 l=65.07
+XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5644 wsw=0.56
+XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5644 wsw=0.56
 XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * FEEDBACK RESISTOR
-* one unit per side, about 300 kohm, gate bootstrapped as in stage 1
-XFNP G2P FGP O2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* two units long per side, about 600 kohm, gate bootstrapped as in stage 1
+XFNP G2P FGP O2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCXP O2P FGP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCYP FGP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XRFP VCN FGP VSS sky130_fd_pr__res_high_po w=0.35 l=4300
-XFNN G2N FGN O2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFNN G2N FGN O2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCXN O2N FGN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCYN FGN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
@@ -33,9 +33,9 @@ XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
 * INVERTERS
 * a quarter of stage 1 at the same current density, so both stages share one common mode
 XMPP O2P G2P VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNP O2P G2P T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMNP O2P G2P T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPN O2N G2N VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNN O2N G2N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMNN O2N G2N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMT T2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74   ; 5 bias units, 5 uA
 
 * Q CURRENT SOURCES
@@ -43,27 +43,30 @@ XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps
 XMQN O2N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CROSS-COUPLED PAIR
-* fixed and small, through a 0.1 divider
+* fixed and small, through a 0.1 divider, biased from the common-mode tap as in stage 1
 XCAP O2N XGP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-XRXP O2N XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153
 XCAN O2P XGN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-XRXN O2P XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
+XRMP O2P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
+XRMN O2N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
+XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153
+XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
 XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28             ; 0.467 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
-XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0311 wsw=0.42
-XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0311 wsw=0.42
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10             ; 0.2 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0133 wsw=0.42
+XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0133 wsw=0.42
 
 * WIRE LOADS
 CWG2P G2P VSS 5f
 CWG2N G2N VSS 5f
 CWXGP XGP VSS 5f
 CWXGN XGN VSS 5f
+CWXCM XCM VSS 5f
 CWFGP FGP VSS 5f
 CWFGN FGN VSS 5f
 CWT2 T2 VSS 5f
