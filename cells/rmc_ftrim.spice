@@ -1,5 +1,3 @@
-* FTRIM arrays for the Rm-C stages, binary weighted, 1 = VDD adds capacitance
-
 * SHUNT ARRAY
 * node to VSS; cu is the weight-1 MIM in pF, wsw the weight-1 switch width in um
 .subckt rmc_ftrim_shunt NODE VSS B3 B2 B1 B0 cu=1 wsw=1

@@ -1,5 +1,3 @@
-* Rm-C stage 1: carries the Q code and most of the chain gain
-
 .subckt rmc_stage1 VDD VSS SNSP SNSN CARB VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0
 + QTRIM2 QTRIM1 QTRIM0 O1P O1N
 

@@ -1,5 +1,3 @@
-* Rm-C stage 2: low Q, modest gain, drives the demodulator
-
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD

@@ -1,5 +1,3 @@
-* TALC top level: bias, core and demodulator with the wire loads between them
-
 .subckt talc VDD VSS CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
 + OUTP OUTN
 XBIAS VDD VSS IREF VCN VCP VBN VBQ talc_bias

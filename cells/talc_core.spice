@@ -1,5 +1,3 @@
-* TALC core: Rm-C stages 1 and 2 with their trim arrays
-
 .include rmc_ftrim.spice
 .include rmc_stage1.spice
 .include rmc_stage2.spice

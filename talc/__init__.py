@@ -1,1 +1,0 @@
-"""Measurement and bench code for the TALC capacitive-sensor front end."""

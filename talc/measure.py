@@ -1,5 +1,3 @@
-"""Figures of a bandpass response and of a transfer line."""
-
 import numpy as np
 
 
@@ -7,13 +5,18 @@ class MeasureError(ValueError):
     """A response that cannot give the requested figure."""
 
 
+def _pairs(x, y, least, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise MeasureError(f"{what} needs two matching vectors of {least} points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what} holds a value that is not finite")
+    return x, y
+
+
 def _checked(freq, mag):
-    freq = np.asarray(freq, dtype=float)
-    mag = np.asarray(mag, dtype=float)
-    if freq.ndim != 1 or freq.shape != mag.shape or freq.size < 5:
-        raise MeasureError("response needs matching frequency and magnitude vectors of 5 points or more")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag))):
-        raise MeasureError("response holds a value that is not finite")
+    freq, mag = _pairs(freq, mag, 5, "response")
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies must rise")
     return freq, mag
@@ -82,12 +85,7 @@ def linearity(x, y):
 
     The span is the fitted line's rise over the x range, so a flat or falling fit is an error.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
-        raise MeasureError("linearity needs three points or more")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("linearity input holds a value that is not finite")
+    x, y = _pairs(x, y, 3, "linearity")
     slope, offset = np.polyfit(x, y, 1)
     span = slope * (x.max() - x.min())
     if span <= 0:

@@ -121,3 +121,13 @@ def test_response_that_does_not_fall_3_db_fails():
     freq = grid(200, 450e3, 560e3)
     with pytest.raises(MeasureError):
         bandwidth(freq, np.abs(biquad(freq, 500e3, 2.0)))
+
+
+@pytest.mark.parametrize("x, y", [
+    ([-200, 0, 200], [1.0, np.nan, 2.0]),
+    ([-200, 200], [1.0, 2.0]),
+    ([-200, 0, 200], [1.0, 2.0]),
+])
+def test_garbled_transfer_line_fails(x, y):
+    with pytest.raises(MeasureError):
+        linearity(x, y)

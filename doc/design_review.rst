@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported ten faults (R1 to R10). A second reading of the
+plan against the specification added three cases (C1 to C3). The table keeps each case, what we
+changed, and the test or run that covers it. Figures are from the schematic, from the run of
+``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Best-code gain follows Cd·Rf, a MIM times poly product, so the chain spreads about 10 dB
+       over the corners.
+     - high
+     - FTRIM switches Cd, the gate node and the output node of both stages in proportion, so
+       f0 goes as 1/C. The chain is centred at 24.5 dB. The first five-corner run spreads
+       21.4 to 25.2 dB (3.8 dB), inside the 6 dB that would call for the PTAT fallback.
+     - ``gain`` and ``linearity`` at five corners
+   * - R2
+     - The stage-1 gate is not a virtual ground, so full scale overdrives the weak-inversion pair.
+     - high
+     - Gate-side MIM on each stage (Cd/(Cd + Cg) near 0.2 in stage 1, 0.07 in stage 2). At
+       +200 fF the readout bench prints 23.6 mV (stage 1) and 29.6 mV (stage 2) at tt, so stage 2
+       is over its 25 mV line. The pairs still compress, and ``linearity`` is unmet and listed.
+     - ``readout.gate1_mv``, ``readout.gate2_mv``; ``linearity`` at five corners
+   * - R3
+     - Centring the sense-to-output ratio is blind to the sense node's source impedance.
+     - high
+     - The tune bench picks the code, f0 and Q from the carrier-to-AOUT response through the
+       sensor model; the gain row stays the sense-to-output ratio at that f0.
+     - ``tune`` bench; ``test_search_uses_the_carrier_response_not_the_sense_ratio``
+   * - R4
+     - Q at code 4 drifts out of range and code 7 oscillates at ss_cold.
+     - high
+     - The cross-coupled current is mirrored from IREF like the inverters, reaches the gates
+       through a 0.13 divider, and stays small against gf·(Cd + Cg + Co); a 25 fF MIM Cf adds
+       margin. Loaded Q is 2.89 to 3.24, and the ring-down ratio at QTRIM 7 is at most 0.032.
+     - ``q_loaded`` and ``no_oscillation`` (FTRIM 0 and 15, +200 fF) at five corners
+   * - R5
+     - Two starving sources do not fit under 1.62 V at ss_cold.
+     - high
+     - NMOS-side starving only, with wide inverter devices (pfet 120/0.5, nfet_01v8_lvt 120/2).
+       Every row runs at ss_cold; the crossing runs are not built yet and are listed.
+     - every row at ss_cold; ``startup`` at ss_cold (42.3 us)
+   * - R6
+     - Noise budget cannot be met as split; ss_hot exceeds 60 nV/√Hz.
+     - high
+     - Not met yet: 72.0 nV/√Hz at tt and 90.8 at ss_hot. Listed with the terms to grow.
+     - ``noise`` at tt and ss_hot
+   * - R7
+     - The PMOS half of the triode resistor cannot reach triode.
+     - medium
+     - VCP sits at VSS and the nfet_01v8_lvt carries gf. The servo settles with only 0.07 to
+       0.11 V of overdrive, not the 0.39 V the plan expected, which is why the gates are
+       bootstrapped (see C1 and ``doc/failures.rst``).
+     - ``servo.vcn_v`` (1.58 V at tt) and ``servo.overdrive_v`` (0.114 V at tt); ``linearity`` at ss_cold
+   * - R8
+     - The demodulator's transmission gates switch off on the positive peaks at ss_cold.
+     - medium
+     - The stage-2 outputs are AC-coupled through 4 pF and re-biased to 0.4 V through 4 MΩ.
+     - ``function`` at ss_cold (709 mV); ``demod`` bench (gain ratio 0.949 at a 0.55 V input
+       common mode at ss_cold)
+   * - R9
+     - Each stage's input is a lossy load at 500 kHz that stage 1's Q and the model must include.
+     - medium
+     - Every tune and readout run simulates the whole circuit, so stage 1's Q is set with stage 2
+       and the demodulator attached. The model is not built yet and is listed.
+     - ``q_loaded``; ``model_gain`` when the model lands
+   * - R10
+     - A 4-bit binary trim cannot give 2.0x with steps of 6 % or less.
+     - medium
+     - Trim of all frequency-setting capacitance, range 2.0x; the peak is interpolated.
+       The best-code error is −0.18 to +2.37 %.
+     - ``f0_error`` at five corners; ``test_peak_between_coarse_grid_points``
+   * - C1
+     - The cross-coupled gates see the full output swing, and their exponential gn grows with
+       level, so Q and gain grow with ΔC.
+     - high
+     - The gates are driven through a 0.13 MIM divider and biased from a common-mode tap of the
+       outputs (a bias resistor to the opposite output passed signal beside the divider and led
+       the drive by 30°). At +200 fF the divider holds each gate near 21 mV. Linearity is still
+       unmet and listed.
+     - ``readout.cross1_mv`` (41.5 mV differential at tt); ``linearity``
+   * - C2
+     - ``model_gain`` has no lower limit, so a model that reads low passes.
+     - medium
+     - The model is not built yet. Its pending entry carries the rule: ``gain_error_db`` is model
+       gain less transistor gain, and the project adds a lower bound of −1 dB when it lands.
+     - ``model`` on the pending list
+   * - C3
+     - The start-up row compares the circuit with its own final state, so a stuck bias passes.
+     - high
+     - The startup bench compares the state at 300 µs after a ramp from zero with the operating
+       point the other benches start from, and prints the servo's reference drop. Two rows of the
+       project hold them.
+     - ``startup_state`` (at most 0.47 mV off) and ``startup_live`` (reference drop at least
+       55.9 mV) at five corners
