@@ -23,19 +23,13 @@ XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, ma
 XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 * FEEDBACK RESISTOR
-* one unit per side, about 300 kohm: r = gm/gf near 100
-* The NMOS gate rides at half the output swing through CX/CY, so the channel's mid-point
-* overdrive stays constant. A plain VCN gate rectifies the swing into a 40 mV common-mode shift.
-XFNP G1P FGP O1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak enough to stay under target at ff_hot
-XCXP O1P FGP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8             ; 0.5 pF, 20x the gate
-XCYP FGP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XRFP VCN FGP VSS sky130_fd_pr__res_high_po w=0.35 l=4300          ; 4 Mohm, 3 deg at 500 kHz
-XFNN G1N FGN O1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCXN O1N FGN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCYN FGN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
+* one bias unit per side (300 kohm) as two bootstrapped segments, each seeing half the swing
+XFAP G1P F1P O1P VCN VSS rmc_fbseg cx=0.48 cy=1.02
+XFBP F1P O1P O1P VCN VSS rmc_fbseg cx=1.46 cy=0.045
+XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak enough to stay under target at ff_hot
+XFAN G1N F1N O1N VCN VSS rmc_fbseg cx=0.48 cy=1.02
+XFBN F1N O1N O1N VCN VSS rmc_fbseg cx=1.46 cy=0.045
+XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INVERTERS
 * wide pfet keeps |VGS| low for headroom at ss_cold; lvt nfet for the same reason
@@ -61,24 +55,24 @@ XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Moh
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                  ; 2 Mohm
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
-* QTRIM segments, weights 1 2 4 of a 4 um unit
+* QTRIM segments, weights 1 2 4 of a 6 um unit
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
-XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -96,8 +90,8 @@ CWO1N O1N VSS 5f
 CWXGP XGP VSS 5f
 CWXGN XGN VSS 5f
 CWXCM XCM VSS 5f
-CWFGP FGP VSS 5f
-CWFGN FGN VSS 5f
+CWF1P F1P VSS 5f
+CWF1N F1N VSS 5f
 CWT1 T1 VSS 5f
 CWQG0P QG0P VSS 5f
 CWQG1P QG1P VSS 5f

@@ -16,17 +16,17 @@ XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * FEEDBACK RESISTOR
-* two units long per side, about 600 kohm, gate bootstrapped as in stage 1
-XFNP G2P FGP O2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCXP O2P FGP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCYP FGP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XRFP VCN FGP VSS sky130_fd_pr__res_high_po w=0.35 l=4300
-XFNN G2N FGN O2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCXN O2N FGN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCYN FGN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XRFN VCN FGN VSS sky130_fd_pr__res_high_po w=0.35 l=4300
+* two bias units per side (600 kohm) as four bootstrapped segments, for the larger output swing
+XFAP G2P F1P O2P VCN VSS rmc_fbseg cx=0.24 cy=1.26
+XFBP F1P F2P O2P VCN VSS rmc_fbseg cx=0.72 cy=0.78
+XFCP F2P F3P O2P VCN VSS rmc_fbseg cx=1.22 cy=0.285
+XFDP F3P O2P O2P VCN VSS rmc_fbseg cx=1.46 cy=0.045
+XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAN G2N F1N O2N VCN VSS rmc_fbseg cx=0.24 cy=1.26
+XFBN F1N F2N O2N VCN VSS rmc_fbseg cx=0.72 cy=0.78
+XFCN F2N F3N O2N VCN VSS rmc_fbseg cx=1.22 cy=0.285
+XFDN F3N O2N O2N VCN VSS rmc_fbseg cx=1.46 cy=0.045
+XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INVERTERS
 * a quarter of stage 1 at the same current density, so both stages share one common mode
@@ -65,7 +65,11 @@ CWG2N G2N VSS 5f
 CWXGP XGP VSS 5f
 CWXGN XGN VSS 5f
 CWXCM XCM VSS 5f
-CWFGP FGP VSS 5f
-CWFGN FGN VSS 5f
+CWF1P F1P VSS 5f
+CWF2P F2P VSS 5f
+CWF3P F3P VSS 5f
+CWF1N F1N VSS 5f
+CWF2N F2N VSS 5f
+CWF3N F3N VSS 5f
 CWT2 T2 VSS 5f
 .ends rmc_stage2

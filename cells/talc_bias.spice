@@ -17,8 +17,8 @@ Xsink foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 * REPLICA AND REFERENCE
 Xsource sense VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 0.2 uA, 60 mV across 300 k
-Xrep sense VCN foot VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; core feedback unit
-Xrepp sense VCP foot VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; core feedback unit
+Xrep sense VCN foot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; core feedback unit
+Xrepp sense VCP foot VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; core feedback unit
 Xrefsource reference VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches the replica source
 Xref reference foot VSS sky130_fd_pr__res_high_po w=0.35 l=300.5 ; 300 k at tt with the head
 

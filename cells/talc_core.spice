@@ -1,4 +1,5 @@
 .include rmc_ftrim.spice
+.include rmc_feedback.spice
 .include rmc_stage1.spice
 .include rmc_stage2.spice
 
