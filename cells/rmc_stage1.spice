@@ -8,40 +8,40 @@ XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corne
 XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 
 * INPUT CAPACITOR CD
-XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66           ; 2.13 pF at code 0
-XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=32.66 l=32.66
-XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.1422 wsw=0.42
-XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.1422 wsw=0.42
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=40.79 l=40.79           ; 3.33 pF at code 0
+XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=40.79 l=40.79
+XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.42
+XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.42
 
 * GATE NODE
 * Cg sets Cd/(Cd + Cg) near 0.23, so full scale stays inside the pair's 25 mV budget
-XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=65.83 l=65.83            ; 8.67 pF at code 0
-XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=65.83 l=65.83
-XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5778 wsw=0.58
-XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5778 wsw=0.58
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26            ; 13.5 pF at code 0
+XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26
+XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9022 wsw=0.9
+XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9022 wsw=0.9
 XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, margin on B at QTRIM 7
 XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 * FEEDBACK RESISTOR
 * one bias unit per side (300 kohm) as two bootstrapped segments, each seeing half the swing
-XFAP G1P F1P O1P VCN VSS rmc_fbseg cx=0.48 cy=1.02
-XFBP F1P O1P O1P VCN VSS rmc_fbseg cx=1.46 cy=0.045
-XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak enough to stay under target at ff_hot
-XFAN G1N F1N O1N VCN VSS rmc_fbseg cx=0.48 cy=1.02
-XFBN F1N O1N O1N VCN VSS rmc_fbseg cx=1.46 cy=0.045
-XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAP G1P F1P O1P VCN VSS rmc_fbseg cx=0.72 cy=1.53 w=3
+XFBP F1P O1P O1P VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84   ; weak enough to stay under target at ff_hot
+XFAN G1N F1N O1N VCN VSS rmc_fbseg cx=0.72 cy=1.53 w=3
+XFBN F1N O1N O1N VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * INVERTERS
 * wide pfet keeps |VGS| low for headroom at ss_cold; lvt nfet for the same reason
-XMPP O1P G1P VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=133.92 ps=158.7
-XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=34.8 pd=223.2 ps=267.8   ; 20 bias units, 20 uA
+XMPP O1P G1P VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
 
 * Q CURRENT SOURCES
-XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; one unit, 1 uA
-XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; 1.5 unit, 1.5 uA
+XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * CROSS-COUPLED PAIR
 * gates driven through a 0.13 divider so their swing stays near 25 mV at full scale
@@ -55,32 +55,32 @@ XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Moh
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                  ; 2 Mohm
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
-* QTRIM segments, weights 1 2 4 of a 6 um unit
+* QTRIM segments, weights 1 2 4 of a 9 um unit
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
-XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=40.82 l=40.82             ; 3.33 pF at code 0
-XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=40.82 l=40.82
-XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.2222 wsw=0.42
-XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.2222 wsw=0.42
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99             ; 5.2 pF at code 0
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
+XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3467 wsw=0.42
+XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3467 wsw=0.42
 
 * WIRE LOADS
 CWG1P G1P VSS 5f

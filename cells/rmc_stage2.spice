@@ -1,44 +1,44 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=17.79 l=17.79             ; 0.633 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=17.79 l=17.79
-XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0422 wsw=0.42
-XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0422 wsw=0.42
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28             ; 0.993 pF at code 0
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28
+XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
+XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
 
 * GATE NODE
 * Cd/(Cd + Cg) near 0.046 holds the pair's swing to 25 mV with stage 1 at full scale
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=65.07 l=65.07            ; 8.47 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=65.07 l=65.07
-XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5644 wsw=0.56
-XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.5644 wsw=0.56
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24            ; 13.2 pF at code 0
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24
+XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.88 wsw=0.88
+XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.88 wsw=0.88
 XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * FEEDBACK RESISTOR
 * two bias units per side (600 kohm) as four bootstrapped segments, for the larger output swing
-XFAP G2P F1P O2P VCN VSS rmc_fbseg cx=0.24 cy=1.26
-XFBP F1P F2P O2P VCN VSS rmc_fbseg cx=0.72 cy=0.78
-XFCP F2P F3P O2P VCN VSS rmc_fbseg cx=1.22 cy=0.285
-XFDP F3P O2P O2P VCN VSS rmc_fbseg cx=1.46 cy=0.045
-XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XFAN G2N F1N O2N VCN VSS rmc_fbseg cx=0.24 cy=1.26
-XFBN F1N F2N O2N VCN VSS rmc_fbseg cx=0.72 cy=0.78
-XFCN F2N F3N O2N VCN VSS rmc_fbseg cx=1.22 cy=0.285
-XFDN F3N O2N O2N VCN VSS rmc_fbseg cx=1.46 cy=0.045
-XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFAP G2P F1P O2P VCN VSS rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBP F1P F2P O2P VCN VSS rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCP F2P F3P O2P VCN VSS rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDP F3P O2P O2P VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XFAN G2N F1N O2N VCN VSS rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBN F1N F2N O2N VCN VSS rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCN F2N F3N O2N VCN VSS rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDN F3N O2N O2N VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * INVERTERS
 * a quarter of stage 1 at the same current density, so both stages share one common mode
-XMPP O2P G2P VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNP O2P G2P T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMPN O2N G2N VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNN O2N G2N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMT T2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74   ; 5 bias units, 5 uA
+XMPP O2P G2P VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMNP O2P G2P T2 VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=2 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMPN O2N G2N VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMNN O2N G2N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=2 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMT T2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=2 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74   ; 7.5 bias units, 7.5 uA
 
 * Q CURRENT SOURCES
-XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; half a unit, 0.5 uA
-XMQN O2N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58   ; 0.75 unit, 0.75 uA
+XMQN O2N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * CROSS-COUPLED PAIR
 * fixed and small, through a 0.1 divider, biased from the common-mode tap as in stage 1
@@ -50,14 +50,14 @@ XRMP O2P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRMN O2N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
-XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10             ; 0.2 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0133 wsw=0.42
-XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0133 wsw=0.42
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.51 l=12.51             ; 0.313 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.51 l=12.51
+XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0209 wsw=0.42
+XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0209 wsw=0.42
 
 * WIRE LOADS
 CWG2P G2P VSS 5f
