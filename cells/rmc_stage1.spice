@@ -57,23 +57,24 @@ XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                  ; 2 Mo
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
 * QTRIM segments, weights 1 2 4 of a 9 um unit
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
+* The pass switches are wide because their channel noise reaches the pair through its gm.
 XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
