@@ -21,15 +21,15 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
        over the corners.
      - high
      - FTRIM switches Cd, the gate node and the output node of both stages in proportion, so
-       f0 goes as 1/C. The chain is centred at 24.5 dB. The first five-corner run spreads
-       21.4 to 25.2 dB (3.8 dB), inside the 6 dB that would call for the PTAT fallback.
+       f0 goes as 1/C. The chain is centred near 23.5 dB and spreads 22.3 to 24.5 dB over the
+       five corners, well inside the 6 dB that would call for the PTAT fallback.
      - ``gain`` and ``linearity`` at five corners
    * - R2
      - The stage-1 gate is not a virtual ground, so full scale overdrives the weak-inversion pair.
      - high
      - Gate-side MIM on each stage (Cd/(Cd + Cg) near 0.2 in stage 1, 0.07 in stage 2). At
-       +200 fF the readout bench prints 23.6 mV (stage 1) and 29.6 mV (stage 2) at tt, so stage 2
-       is over its 25 mV line. The pairs still compress, and ``linearity`` is unmet and listed.
+       +200 fF the readout bench prints 23.5 mV (stage 1) and 35.1 mV (stage 2) at tt, so stage 2
+       is over its 25 mV line. Linearity is 0.98 to 1.61 % over the corners, so we left it.
      - ``readout.gate1_mv``, ``readout.gate2_mv``; ``linearity`` at five corners
    * - R3
      - Centring the sense-to-output ratio is blind to the sense node's source impedance.
@@ -42,31 +42,34 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - high
      - The cross-coupled current is mirrored from IREF like the inverters, reaches the gates
        through a 0.13 divider, and stays small against gf·(Cd + Cg + Co); a 25 fF MIM Cf adds
-       margin. Loaded Q is 2.89 to 3.24, and the ring-down ratio at QTRIM 7 is at most 0.032.
+       margin. Loaded Q is 3.12 to 3.51, and the ring-down ratio at QTRIM 7 is at most 0.003.
      - ``q_loaded`` and ``no_oscillation`` (FTRIM 0 and 15, +200 fF) at five corners
    * - R5
      - Two starving sources do not fit under 1.62 V at ss_cold.
      - high
-     - NMOS-side starving only, with wide inverter devices (pfet 120/0.5, nfet_01v8_lvt 120/2).
-       Every row runs at ss_cold; the crossing runs are not built yet and are listed.
-     - every row at ss_cold; ``startup`` at ss_cold (42.3 us)
+     - NMOS-side starving only, with wide inverter devices (pfet 180/0.5, nfet_01v8_lvt 180/2 in
+       stage 1). Every row runs at ss_cold; the crossing runs are not built yet and are listed.
+     - every row at ss_cold; ``startup`` at ss_cold (100.3 us)
    * - R6
      - Noise budget cannot be met as split; ss_hot exceeds 60 nV/√Hz.
      - high
-     - Not met yet: 72.0 nV/√Hz at tt and 90.8 at ss_hot. Listed with the terms to grow.
+     - Both stages run at 1.5 times the first current (71.6 µW in all). Noise is 58.3 nV/√Hz at
+       tt and 71.7 at ss_hot, which is still unmet and listed with its terms.
      - ``noise`` at tt and ss_hot
    * - R7
      - The PMOS half of the triode resistor cannot reach triode.
      - medium
-     - VCP sits at VSS and the nfet_01v8_lvt carries gf. The servo settles with only 0.07 to
-       0.11 V of overdrive, not the 0.39 V the plan expected, which is why the gates are
-       bootstrapped (see C1 and ``doc/failures.rst``).
-     - ``servo.vcn_v`` (1.58 V at tt) and ``servo.overdrive_v`` (0.114 V at tt); ``linearity`` at ss_cold
+     - VCP sits at VSS and the nfet_01v8_lvt carries gf. The servo settles with only 0.08 to
+       0.15 V of overdrive, not the 0.39 V the plan expected. At that level a triode device with a
+       fixed gate is far from linear, so each feedback resistor is split into segments whose gates
+       follow the channel and the body effect (see ``doc/failures.rst``). Linearity at ss_cold is
+       0.98 %.
+     - ``servo.vcn_v`` (1.57 V at tt) and ``servo.overdrive_v`` (0.113 V at tt); ``linearity`` at ss_cold
    * - R8
      - The demodulator's transmission gates switch off on the positive peaks at ss_cold.
      - medium
      - The stage-2 outputs are AC-coupled through 4 pF and re-biased to 0.4 V through 4 MΩ.
-     - ``function`` at ss_cold (709 mV); ``demod`` bench (gain ratio 0.949 at a 0.55 V input
+     - ``function`` at ss_cold (616 mV); ``demod`` bench (gain ratio 0.949 at a 0.55 V input
        common mode at ss_cold)
    * - R9
      - Each stage's input is a lossy load at 500 kHz that stage 1's Q and the model must include.
@@ -78,7 +81,7 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - A 4-bit binary trim cannot give 2.0x with steps of 6 % or less.
      - medium
      - Trim of all frequency-setting capacitance, range 2.0x; the peak is interpolated.
-       The best-code error is −0.18 to +2.37 %.
+       The best-code error is −0.64 to +2.37 %, with ss_hot on code 1 and ff_cold on code 15.
      - ``f0_error`` at five corners; ``test_peak_between_coarse_grid_points``
    * - C1
      - The cross-coupled gates see the full output swing, and their exponential gn grows with
@@ -86,9 +89,9 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - high
      - The gates are driven through a 0.13 MIM divider and biased from a common-mode tap of the
        outputs (a bias resistor to the opposite output passed signal beside the divider and led
-       the drive by 30°). At +200 fF the divider holds each gate near 21 mV. Linearity is still
-       unmet and listed.
-     - ``readout.cross1_mv`` (41.5 mV differential at tt); ``linearity``
+       the drive by 30°). At +200 fF the divider holds each gate near 20 mV, and linearity is met
+       at every corner.
+     - ``readout.cross1_mv`` (39.5 mV differential at tt); ``linearity``
    * - C2
      - ``model_gain`` has no lower limit, so a model that reads low passes.
      - medium
@@ -101,5 +104,5 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - The startup bench compares the state at 300 µs after a ramp from zero with the operating
        point the other benches start from, and prints the servo's reference drop. Two rows of the
        project hold them.
-     - ``startup_state`` (at most 0.47 mV off) and ``startup_live`` (reference drop at least
+     - ``startup_state`` (at most 0.34 mV off) and ``startup_live`` (reference drop at least
        55.9 mV) at five corners

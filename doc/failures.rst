@@ -21,10 +21,10 @@ inside the plan's 6 dB, so the chain was only centred too low. Raising stage 2's
 its feedback device twice as long moved the chain to 24.5 dB at tt and 21.4 dB at ff_hot.
 The larger stage-2 swing made linearity worse (see attempt 3 below).
 
-Linearity: three attempts
--------------------------
+Linearity: four attempts
+------------------------
 
-The five-point read-out compresses at ±200 fF at every corner. The row stays unmet and listed.
+The five-point read-out compressed at ±200 fF at every corner until the fourth attempt.
 
 Attempt 1, feedback gate at VCN. With the plain triode NMOS the read-out was 5.0 % FS at tt and
 3.7 to 6.5 % over the corners. The output common mode rose 46 mV from 50 to 200 fF. The servo
@@ -32,31 +32,54 @@ leaves the feedback device only 0.11 V of overdrive, and a triode device with it
 passes a mean current of beta·v²/2 for an output swing v. The gate node's only DC path is that
 device, so the stage shifts its common mode by about v²/(2·Vov) until the mean current is zero,
 which lowers gf and the centre frequency at full scale. Two side trials did not help: four
-devices in series (each sees a quarter of the swing) compressed more, and a 6 um long device
-raised VCN by only 85 mV.
+devices in series with their gates at VCN compressed more, and a 6 um long device raised VCN by
+only 85 mV.
 
-Attempt 2, bootstrapped feedback gate. The NMOS gate now hangs from VCN through 4 MΩ and rides
-at half the output swing through two 0.5 pF MIMs, which keeps the channel's mid-point overdrive
-constant. The common-mode shift fell to 9 mV. We also took the cross-coupled gates' DC from a
-common-mode tap: their bias resistor had gone to the opposite output, where it passed signal
-beside the 0.2 pF divider capacitor and led the gate drive by about 30 deg. That phase made the
-negative conductance partly reactive, so its growth with level moved the centre frequency. The
-QTRIM segments were moved from drain switches to gate switches so that no switch carries signal
-current. Result: 3.3 % at tt, 3.25 to 4.55 % over the corners, at 20.7 dB of gain.
+Attempt 2, one bootstrapped gate. The NMOS gate hung from VCN through 4 MΩ and rode at half the
+output swing through two 0.5 pF MIMs. The common-mode shift fell to 9 mV. We also took the
+cross-coupled gates' DC from a common-mode tap: their bias resistor had gone to the opposite
+output, where it passed signal beside the 0.2 pF divider capacitor and led the gate drive by
+about 30 deg. The QTRIM segments were moved from drain switches to gate switches so that no
+switch carries signal current. Result: 3.3 % at tt, 3.25 to 4.55 % over the corners.
 
-Attempt 3, gain re-centred. With the gain raised by 3.9 dB (see above) the read-out is 5.0 % at
-tt and 4.5 to 5.9 % over the corners. Stage by stage, stage 1's gate swing compresses by about
-4 % and stage 2 by about 5 % at full scale. Both pairs share one NMOS tail, so each behaves as a
-weak-inversion differential pair whose gm falls by about (v/2nUT)²/4, 4 % at 26 mV. The gate
-swing budget of 25 mV is therefore too loose for 2 %. Lowering Cd/(Cd + Cg) raises the pair's
-input-referred noise in the same ratio, and noise is already unmet, so the next step needs more
-stage-1 current together with a smaller gate swing.
+Attempt 3, gain re-centred (see above): 5.0 % at tt, 4.5 to 5.9 % over the corners.
 
-Servo replica and core feedback devices disagree
-------------------------------------------------
+Attempt 4, segmented feedback. Replacing the triode devices by linear resistors of the same value
+made the read-out linear to 0.5 %, so the feedback resistor was the cause and not the pairs. At
+0.1 V of overdrive the device sits in moderate inversion, where even a gate that follows the
+channel's mid-point leaves a conductance that grows with the drain-source swing (by a few percent
+at 150 mV), and the body effect still moves the threshold with the mid-point. Each feedback
+resistor is now two (stage 1) or four (stage 2) series segments, each with its own gate divider
+from the output, set to 1.29 times the segment's mid-point share of the swing to follow the body
+effect too. The 1.5 pF dividers keep the device's own gate capacitance below 5 % of them. The
+read-out is 0.70 % at tt and 0.99 to 1.10 % over the corners at this step, and 0.98 to 1.61 %
+after the noise step below.
 
-At tt the core's feedback unit settles at 342 kΩ (small-signal, at zero drain-source voltage)
-while the replica reads 300 kΩ across its 61 mV drop. Their mid-points differ by only 6 mV, so
-the cause is not found yet; with 0.11 V of overdrive, a small difference in bias between the two
-moves the resistance a lot. FTRIM absorbs the error at every corner (the best code is 4 to 11),
-so we left it for the corner work.
+Servo lost at the hot corners
+-----------------------------
+
+For attempt 4 we first made the bias unit twice as long (w=0.5, l=6) to raise the overdrive.
+At ss_hot and ff_hot VCN then ran into the OTA's top, the phase-margin measure found no
+unity-gain crossing, and the centre frequency at ss_hot fell 5 % below the trim range. A unit of
+w=0.75 still left only 1.5 to 5.7 dB of loop gain there. The unit went back to the first
+conductance (w=1, l=6).
+
+Noise above 60 nV/√Hz
+---------------------
+
+The first circuit gave 72 nV/√Hz at tt and 93 at ss_hot. A per-device breakdown from ngspice's
+noise summary showed the stage-1 pair at about half of the noise power, the feedback segments and
+stage 2 at about a sixth each, and at ss_hot 8 % from the minimum-size QTRIM pass switches,
+whose channel noise drives the cross-coupled gates. We scaled both stages by 1.5 in current,
+conductance and capacitance (49.5 to 71.6 µW) and widened the pass switches. Noise is now
+58.3 nV/√Hz at tt and 71.7 at ss_hot, which stays listed. A stage-1 NMOS of 1 um instead of 2 um
+gave only 1 nV/√Hz and cost Q, so we kept 2 um.
+
+Servo replica and core feedback devices disagreed
+-------------------------------------------------
+
+With the first unit (w=0.5, l=3) the core's feedback device settled at 342 kΩ at tt while the
+replica read 300 kΩ across its 61 mV drop, although their mid-points differed by only 6 mV. We
+did not find the cause. With the present unit (w=1, l=6) the two stage-1 segments settle at
+204 kΩ against the 200 kΩ that their 1.5 bias units should give, so the gap is gone at tt. FTRIM
+would absorb such an error in any case.

@@ -16,35 +16,38 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
 
 ## Design
 
-Each Rm-C stage is a fully differential CMOS inverter (pfet_01v8 over nfet_01v8_lvt, both in weak inversion) starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The input reaches the gate through Cd. A gate-side MIM holds the differential gate swing near 25 mV at full scale. A cross-coupled PMOS pair, driven through a 0.13 capacitive divider, cancels most of the output conductance and sets the Q. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread.
+Each Rm-C stage is a fully differential CMOS inverter (pfet_01v8 over nfet_01v8_lvt, both in weak inversion) starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The input reaches the gate through Cd. A gate-side MIM holds the differential gate swing of stage 1 near 25 mV at full scale. A cross-coupled PMOS pair, driven through a 0.13 capacitive divider, cancels most of the output conductance and sets the Q. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread.
 
-The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a five-transistor OTA, which sets VCN. We bootstrap the gate of each core feedback device to half of its output swing, because with its gate at VCN the device rectifies the swing into a common-mode shift that detunes the stage at full scale. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
+The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a five-transistor OTA, which sets VCN. The servo leaves the feedback devices only about 0.1 V of overdrive, so each feedback resistor is split into series segments (two in stage 1, four in stage 2). Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The read-out is then linear to about 1.5 % of full scale, where a plain VCN gate gave 5 %. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
 
 | Block | File | Ports |
 |---|---|---|
-| talc_core | `cells/talc_core.spice` (with `rmc_stage1`, `rmc_stage2`, `rmc_ftrim`) | VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3..0 QTRIM2..0 AOUTP AOUTN |
+| talc_core | `cells/talc_core.spice` (with `rmc_stage1`, `rmc_stage2`, `rmc_ftrim`, `rmc_feedback`) | VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3..0 QTRIM2..0 AOUTP AOUTN |
 | talc_bias | `cells/talc_bias.spice` | VDD VSS IREF VCN VCP VBN VBQ |
 | talc_demod | `cells/talc_demod.spice` | VDD VSS CAR INP INN OUTP OUTN |
 | talc (top) | `cells/talc.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN |
 
 ## Results
 
-All figures are from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout), from one run of `signoff run signoff/talc.toml` on 2026-12-23. CI prints the same table on every landing.
+All figures are from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout), from one run of `signoff run signoff/talc.toml` on 2026-12-23. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 606 | 709 | 610 | 505 | 414 | ≥ 200 |
-| Linearity (% FS) | 5.0 | 4.5 | 5.5 | 5.9 | 4.8 | ≤ 2, unmet |
-| Gain, sense nodes to stage 2 (dB) | 24.5 | 25.2 | 24.3 | 24.6 | 21.4 | ≥ 20 |
-| Centre frequency error, best code (%) | 0.62 | 0.26 | −0.18 | 2.37 | 1.60 | ±4 |
-| Loaded Q, QTRIM 4 | 3.16 | 3.24 | 3.09 | 3.23 | 2.89 | 2.5 to 6 |
-| Ring-down ratio, QTRIM 7 | 0.000 | 0.000 | 0.000 | 0.016 | 0.032 | ≤ 0.5 |
-| Noise at the sense nodes (nV/√Hz) | 72.0 | | 90.8 | | | ≤ 60, unmet |
-| Supply power (µW) | 49.5 | | | | | ≤ 90 |
-| Servo phase margin (°) | 78.4 | 63.5 | 97.6 | 69.0 | 96.1 | ≥ 45 |
-| Start-up settling (µs) | 25.8 | 42.3 | 31.1 | 26.4 | 47.2 | ≤ 200 |
+| Span, +200 fF less −200 fF (mV) | 623 | 616 | 516 | 656 | 548 | ≥ 200 |
+| Linearity (% FS) | 1.24 | 0.98 | 1.50 | 1.61 | 1.54 | ≤ 2 |
+| Gain, sense nodes to stage 2 (dB) | 23.8 | 23.5 | 22.3 | 24.5 | 22.5 | ≥ 20 |
+| Best FTRIM code | 7 | 5 | 1 | 15 | 8 | |
+| Centre frequency error, best code (%) | 0.29 | −0.64 | 2.37 | 0.65 | 1.14 | ±4 |
+| Loaded Q, QTRIM 4 | 3.40 | 3.36 | 3.16 | 3.51 | 3.12 | 2.5 to 6 |
+| Ring-down ratio, QTRIM 7 | 0.000 | 0.000 | 0.000 | 0.003 | 0.002 | ≤ 0.5 |
+| Noise at the sense nodes (nV/√Hz) | 58.3 | | 71.7 | | | ≤ 60, unmet at ss_hot |
+| Supply power (µW) | 71.6 | | | | | ≤ 90 |
+| Servo phase margin (°) | 76.3 | 57.5 | 88.8 | 66.7 | 108.3 | ≥ 45 |
+| Start-up settling (µs) | 80.1 | 100.3 | 98.5 | 66.2 | 96.4 | ≤ 200 |
 
-The stretch rows ran at tt with 20 fixed-seed mismatch samples: the offset is 2.3 mV (3σ, limit 5 mV) and the CMRR is 21.8 dB at its worst sample (limit 35 dB). The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+The stretch rows ran at tt with 20 fixed-seed mismatch samples: the offset is 1.18 mV (3σ, limit 5 mV) and the CMRR is 35.2 dB at its worst sample (limit 35 dB). The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis. The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+
+The trim range is fully used: ss_hot lands on code 1 and ff_cold on code 15, so the corners leave no spare code at either end.
 
 ## Use
 
