@@ -5,7 +5,7 @@
 * effect together. With the gate fixed at VCN the segment, at only 0.1 V of overdrive, rectifies
 * the swing into a common-mode shift and its conductance grows with level.
 .subckt rmc_fbseg A B O VCN VSS cx=0.5 cy=0.5 w=2
-XM A G B VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=6 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}   ; w=2 is half a bias unit
+XM A G B VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=6 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}   ; w=1 is one bias unit, 300 kohm
 XCX O G sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cx)} l={sqrt(500*cx)}
 XCY G VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cy)} l={sqrt(500*cy)}
 XR VCN G VSS sky130_fd_pr__res_high_po w=0.35 l=4300                            ; 4 Mohm, 2 deg at 500 kHz

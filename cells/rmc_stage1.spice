@@ -14,7 +14,7 @@ XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.4
 XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.42
 
 * GATE NODE
-* Cg sets Cd/(Cd + Cg) near 0.23, so full scale stays inside the pair's 25 mV budget
+* Cg sets Cd/(Cd + Cg) near 0.2, so full scale stays inside the pair's 25 mV budget
 XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26            ; 13.5 pF at code 0
 XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26
 XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9022 wsw=0.9
@@ -23,7 +23,7 @@ XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, ma
 XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 * FEEDBACK RESISTOR
-* one bias unit per side (300 kohm) as two bootstrapped segments, each seeing half the swing
+* 200 kohm per side as two bootstrapped segments, each seeing half the swing
 XFAP G1P F1P O1P VCN VSS rmc_fbseg cx=0.72 cy=1.53 w=3
 XFBP F1P O1P O1P VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84   ; weak enough to stay under target at ff_hot

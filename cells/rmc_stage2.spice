@@ -7,7 +7,7 @@ XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
 XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
 
 * GATE NODE
-* Cd/(Cd + Cg) near 0.046 holds the pair's swing to 25 mV with stage 1 at full scale
+* Cd/(Cd + Cg) near 0.07 keeps the pair's swing near 35 mV with stage 1 at full scale
 XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24            ; 13.2 pF at code 0
 XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24
 XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.88 wsw=0.88
@@ -16,7 +16,7 @@ XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * FEEDBACK RESISTOR
-* two bias units per side (600 kohm) as four bootstrapped segments, for the larger output swing
+* 400 kohm per side as four bootstrapped segments, for the larger output swing
 XFAP G2P F1P O2P VCN VSS rmc_fbseg cx=0.36 cy=1.89 w=3
 XFBP F1P F2P O2P VCN VSS rmc_fbseg cx=1.08 cy=1.17 w=3
 XFCP F2P F3P O2P VCN VSS rmc_fbseg cx=1.83 cy=0.427 w=3
