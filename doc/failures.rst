@@ -75,6 +75,12 @@ conductance and capacitance (49.5 to 71.6 µW) and widened the pass switches. No
 58.3 nV/√Hz at tt and 71.7 at ss_hot, which stays listed. A stage-1 NMOS of 1 um instead of 2 um
 gave only 1 nV/√Hz and cost Q, so we kept 2 um.
 
+A second step raised the stage-1 gain (three 100 kΩ segments, a larger Cd/(Cd + Cg)), cut the Q
+current sources to a third and doubled the cross-coupled gates' bias resistors. Noise fell to
+50.6 nV/√Hz at tt and 63.2 at ss_hot, but linearity rose to 1.4 to 3.9 % and ff_cold ran off the
+top of the trim, so we reverted it. The larger stage-1 swing pushed stage 2's pair and the
+cross-coupled gates further into compression.
+
 Servo replica and core feedback devices disagreed
 -------------------------------------------------
 
