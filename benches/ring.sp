@@ -19,13 +19,12 @@ VCARB CARBS 0 pwl(0 1.8 0.02u 0 1u 0 1.02u 1.8 2u 1.8 2.02u 0 3u 0 3.02u 1.8 4u 
 
 .control
 save xtalc.aoutp xtalc.aoutn vdd
+set wr_singlescale
 
 * FTRIM 0
 tran 20n 90u 0 20n
 let ring = v(xtalc.aoutp) - v(xtalc.aoutn)
-meas tran early_code0 pp ring from=20u to=30u
-meas tran late_code0 pp ring from=80u to=90u
-let ratio_code0 = late_code0 / early_code0
+wrdata ring_code0.txt ring
 let supply = v(vdd)[length(v(vdd)) - 1]
 
 * FTRIM 15
@@ -35,17 +34,6 @@ alter @VF1[dc] = $&supply
 alter @VF0[dc] = $&supply
 tran 20n 90u 0 20n
 let ring = v(xtalc.aoutp) - v(xtalc.aoutn)
-meas tran early_code15 pp ring from=20u to=30u
-meas tran late_code15 pp ring from=80u to=90u
-let ratio_code15 = late_code15 / early_code15
-
-let decay = tran1.ratio_code0
-if ratio_code15 > tran1.ratio_code0
-  let decay = ratio_code15
-end
-let decay_code0 = tran1.ratio_code0
-echo "decay_code0 = $&decay_code0"
-echo "decay_code15 = $&ratio_code15"
-echo "decay_ratio = $&decay"
+wrdata ring_code15.txt ring
 .endc
 .end

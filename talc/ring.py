@@ -1,0 +1,27 @@
+import os
+import sys
+from pathlib import Path
+
+from talc import measure, spice, waveform
+from talc.bench import PERIOD
+
+STOP = 10e-6
+CODES = (0, 15)
+
+
+def ring(folder):
+    ratios = {}
+    for code in CODES:
+        table = spice.read_table(folder / f"ring_code{code}.txt", 2)
+        ratios[code] = waveform.decay_ratio(table[:, 0], table[:, 1], STOP, PERIOD)
+    for code, ratio in ratios.items():
+        print(f"decay_code{code} = {ratio:.6g}")
+    print(f"decay_ratio = {max(ratios.values()):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        ring(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"ring post failed: {error}", file=sys.stderr)
+        sys.exit(1)
