@@ -90,10 +90,11 @@ def emit(name, value):
 
 
 def main(job):
-    """Run a bench body; a failed simulation or measurement ends with a message and exit code 1."""
+    """Run a bench or post script in its run folder; a failed simulation or measurement ends with
+    a message and exit code 1."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        job(folder, supply())
+        job(folder)
     except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
+        print(f"{job.__name__} failed: {error}", file=sys.stderr)
         sys.exit(1)

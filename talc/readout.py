@@ -41,7 +41,8 @@ echo RESULT {label}_bottom $&{label}_bottom""")
     return found
 
 
-def readout(folder, vdd):
+def readout(folder):
+    vdd = bench.supply()
     responses = bench.sweep_codes(folder, vdd)
     code, _, _ = bench.search(responses)
     found = transients(folder, vdd, code)

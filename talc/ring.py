@@ -1,8 +1,4 @@
-import os
-import sys
-from pathlib import Path
-
-from talc import measure, spice, waveform
+from talc import bench, spice, waveform
 from talc.bench import PERIOD
 
 STOP = 10e-6
@@ -20,8 +16,4 @@ def ring(folder):
 
 
 if __name__ == "__main__":
-    try:
-        ring(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"ring post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(ring)

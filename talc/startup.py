@@ -1,9 +1,6 @@
-import os
 import re
-import sys
-from pathlib import Path
 
-from talc import measure, spice, waveform
+from talc import bench, spice, waveform
 
 RAMP = 10e-6
 TOLERANCE = 0.01
@@ -26,8 +23,4 @@ def startup(folder):
 
 
 if __name__ == "__main__":
-    try:
-        startup(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"startup post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(startup)

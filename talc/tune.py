@@ -30,7 +30,8 @@ wrdata sense_gain.txt hs"""
     return amp_out / sense_gain, demod_out / (2 / np.pi * sense_gain)
 
 
-def tune(folder, vdd):
+def tune(folder):
+    vdd = bench.supply()
     responses = bench.sweep_codes(folder, vdd)
     code, error_pct, _ = bench.search(responses)
     freq, carrier_response, sense_response = responses[code]

@@ -114,5 +114,5 @@ def test_post_script_on_an_empty_run_exits_with_a_message(module, tmp_path):
     root = Path(__file__).resolve().parent.parent
     done = subprocess.run([sys.executable, "-m", module], cwd=root, env=env, capture_output=True, text=True)
     assert done.returncode == 1
-    assert "post failed" in done.stderr
+    assert "failed: " in done.stderr
     assert " = " not in done.stdout
