@@ -73,7 +73,8 @@ stage 2 at about a sixth each, and at ss_hot 8 % from the minimum-size QTRIM pas
 whose channel noise drives the cross-coupled gates. We scaled both stages by 1.5 in current,
 conductance and capacitance (49.5 to 71.6 µW) and widened the pass switches. Noise is now
 58.3 nV/√Hz at tt and 71.7 at ss_hot, which stays listed. A stage-1 NMOS of 1 um instead of 2 um
-gave only 1 nV/√Hz and cost Q, so we kept 2 um.
+gave only 1 nV/√Hz and cost Q, so we kept 2 um. Widths of 90 um and 360 um instead of 180 um
+moved the ss_hot figure by −0.5 and +4.6 nV/√Hz.
 
 A second step raised the stage-1 gain (three 100 kΩ segments, a larger Cd/(Cd + Cg)), cut the Q
 current sources to a third and doubled the cross-coupled gates' bias resistors. Noise fell to

@@ -47,6 +47,8 @@ All figures are from the schematic (SPICE netlists with junction areas and estim
 
 The stretch rows ran at tt with 20 fixed-seed mismatch samples: the offset is 1.18 mV (3σ, limit 5 mV) and the CMRR is 35.2 dB at its worst sample (limit 35 dB). The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis. The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
+A planted fault, the two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`), must make the linearity row fail, and the sign-off run checks that it does.
+
 The trim range is fully used: ss_hot lands on code 1 and ff_cold on code 15, so the corners leave no spare code at either end.
 
 ## Use
@@ -66,7 +68,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` and the sign-off too
 |---|---|
 | `cells/` | the subcircuits |
 | `benches/` | plain ngspice decks and the shared fixture with the sensor model |
-| `talc/` | measurement code and the two command benches, `tune` and `readout` |
+| `talc/` | measurement code, the command benches `tune` and `readout`, and the post scripts of the `ring` and `startup` benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and the design failures |
