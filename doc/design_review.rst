@@ -48,8 +48,10 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - Two starving sources do not fit under 1.62 V at ss_cold.
      - high
      - NMOS-side starving only, with wide inverter devices (pfet 180/0.5, nfet_01v8_lvt 180/2 in
-       stage 1). Every row runs at ss_cold; the crossing runs are not built yet and are listed.
-     - every row at ss_cold; ``startup`` at ss_cold (100.3 us)
+       stage 1). Every row runs at ss_cold, and the crossing run adds ss at −40 °C with low
+       passives and ff at 105 °C at 1.62 V.
+     - every row at ss_cold; ``startup`` at ss_cold (100.3 us); ``make crossings``
+       (``runs/crossings.txt``)
    * - R6
      - Noise budget cannot be met as split; ss_hot exceeds 60 nV/√Hz.
      - high
