@@ -51,7 +51,7 @@ A planted fault, the two capacitors of every feedback segment's gate divider exc
 
 `make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt`. Every row holds there except noise, which reads 70.8 and 74.7 nV/√Hz at the two hot ff crossings. The specification states noise at tt and ss_hot only, so the target reports the miss and we keep it in view.
 
-The trim range is fully used: ss_hot lands on code 1 and ff_cold on code 15, so the corners leave no spare code at either end.
+The trim range is fully used: ss_hot lands on code 1 and ff_cold on code 15, and the passive crossings on codes 15 and 0, so no spare code is left at either end.
 
 ## Use
 
