@@ -22,7 +22,12 @@ def bits(code, width):
 
 
 def supply():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise spice.SimulationError("SIGNOFF_VDD is not set: run the bench through signoff") from error
+    except ValueError as error:
+        raise spice.SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from error
 
 
 def set_ftrim(ftrim, vdd):

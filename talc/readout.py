@@ -7,16 +7,20 @@ from talc import bench, measure, spice
 POINTS_FF = (-200, -100, 0, 100, 200)
 SETTLE = 130e-6
 AVERAGE = 10 * bench.PERIOD
+GATES = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2", "cross1": "xtalc.xcore.xs1.xg"}
 RESULT = re.compile(r"^RESULT (\w+) (\S+)$", re.MULTILINE)
 
 
-def transients(folder, vdd, code):
+def point_name(point):
+    return f"out_{'m' if point < 0 else 'p'}{abs(point)}"
+
+
+def transients(folder, code):
     """Five read-outs in one run; the stage gate swings are taken at +200 fF."""
     stop = SETTLE + AVERAGE
-    gates = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2", "cross1": "xtalc.xcore.xs1.xg"}
     steps = []
     for point in POINTS_FF:
-        name = f"out_{'m' if point < 0 else 'p'}{abs(point)}"
+        name = point_name(point)
         dcap = point * 1e-15
         steps.append(f"""alter CSP = {bench.SENSOR_F + dcap:.6g}
 alter CSN = {bench.SENSOR_F - dcap:.6g}
@@ -24,7 +28,7 @@ tran 20n {stop:.6g} 0 20n
 let out = v(outp) - v(outn)
 meas tran {name} avg out from={SETTLE:.6g} to={stop:.6g}
 echo RESULT {name} $&{name}""")
-    for label, node in gates.items():
+    for label, node in GATES.items():
         steps.append(f"""let {label} = v({node}p) - v({node}n)
 meas tran {label}_top max {label} from={SETTLE:.6g} to={stop:.6g}
 meas tran {label}_bottom min {label} from={SETTLE:.6g} to={stop:.6g}
@@ -33,8 +37,8 @@ echo RESULT {label}_bottom $&{label}_bottom""")
     body = bench.circuit(0.0, code, bench.QTRIM_NOMINAL, "pulse")
     log = spice.run(bench.deck("readout", body, "\n".join(steps)), folder, "readout")
     found = {name: float(value) for name, value in RESULT.findall(log)}
-    expected = [f"out_{'m' if p < 0 else 'p'}{abs(p)}" for p in POINTS_FF]
-    expected += [f"{g}_{end}" for g in gates for end in ("top", "bottom")]
+    expected = [point_name(point) for point in POINTS_FF]
+    expected += [f"{g}_{end}" for g in GATES for end in ("top", "bottom")]
     missing = [name for name in expected if name not in found]
     if missing:
         raise spice.SimulationError(f"readout log lacks {', '.join(missing)}")
@@ -45,8 +49,8 @@ def readout(folder):
     vdd = bench.supply()
     responses = bench.sweep_codes(folder, vdd)
     code, _, _ = bench.search(responses)
-    found = transients(folder, vdd, code)
-    outputs = [found[f"out_{'m' if p < 0 else 'p'}{abs(p)}"] for p in POINTS_FF]
+    found = transients(folder, code)
+    outputs = [found[point_name(point)] for point in POINTS_FF]
 
     lines = [f"best FTRIM code {code}, QTRIM {bench.QTRIM_NOMINAL}", "dcap_ff  out_mv"]
     lines += [f"{point:7d}  {1e3 * value:8.2f}" for point, value in zip(POINTS_FF, outputs)]
@@ -55,9 +59,9 @@ def readout(folder):
     bench.emit("best_code", code)
     bench.emit("span_mv", 1e3 * (outputs[-1] - outputs[0]))
     bench.emit("linearity_pct", measure.linearity(POINTS_FF, outputs))
-    for index, point in enumerate(POINTS_FF):
-        bench.emit(f"out_{'m' if point < 0 else 'p'}{abs(point)}_mv", 1e3 * outputs[index])
-    for label in ("gate1", "gate2", "cross1"):
+    for point, value in zip(POINTS_FF, outputs):
+        bench.emit(f"{point_name(point)}_mv", 1e3 * value)
+    for label in GATES:
         bench.emit(f"{label}_mv", 1e3 * (found[f"{label}_top"] - found[f"{label}_bottom"]) / 2)
 
 

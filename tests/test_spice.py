@@ -48,5 +48,5 @@ def test_bench_outside_signoff_exits_with_a_message(module, tmp_path):
     env["SIGNOFF_DIR"] = str(tmp_path)
     done = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 1
-    assert "SIGNOFF_HEADER is not set" in done.stderr
+    assert "is not set: run the bench through signoff" in done.stderr
     assert " = " not in done.stdout
