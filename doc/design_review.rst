@@ -93,7 +93,8 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
        outputs (a bias resistor to the opposite output passed signal beside the divider and led
        the drive by 30°). At +200 fF the divider holds each gate near 20 mV, and linearity is met
        at every corner.
-     - ``readout.cross1_mv`` (39.5 mV differential at tt); ``linearity``
+     - ``cross_swing`` (``readout.cross1_mv``, at most 50 mV differential; 35.4 to 41.9 mV);
+       ``linearity``
    * - C2
      - ``model_gain`` has no lower limit, so a model that reads low passes.
      - medium
