@@ -8,17 +8,17 @@ XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corne
 XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 
 * INPUT CAPACITOR CD
-XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=40.79 l=40.79           ; 3.33 pF at code 0
-XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=40.79 l=40.79
-XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.42
-XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.2218 wsw=0.42
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=50.76 l=50.76           ; 5.15 pF at code 0
+XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=50.76 l=50.76
+XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3436 wsw=0.42
+XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3436 wsw=0.42
 
 * GATE NODE
-* Cg sets Cd/(Cd + Cg) near 0.2, so full scale stays inside the pair's 25 mV budget
-XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26            ; 13.5 pF at code 0
-XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=82.26 l=82.26
-XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9022 wsw=0.9
-XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9022 wsw=0.9
+* Cd/(Cd + Cg) near 0.27 trades the pair's noise against its swing, about 30 mV at full scale
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=82.86 l=82.86            ; 13.7 pF at code 0
+XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=82.86 l=82.86
+XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9156 wsw=0.92
+XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9156 wsw=0.92
 XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, margin on B at QTRIM 7
 XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
@@ -40,48 +40,48 @@ XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd
 XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
 
 * Q CURRENT SOURCES
-XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; 1.5 unit, 1.5 uA
-XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; half a unit, 0.5 uA
+XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CROSS-COUPLED PAIR
-* gates driven through a 0.13 divider so their swing stays near 25 mV at full scale
-XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
-XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+* gates driven through a 0.107 divider so their swing stays near 25 mV at full scale
+XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
+XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
 * The gates take their DC from the outputs' common-mode tap. Taken from the opposite output, the
 * bias resistor passes signal beside XCA and leads the gate drive by 30 deg, which detunes with level.
 XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Mohm, 0.2 uS on each output
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
-XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153                  ; 2 Mohm
-XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
-* QTRIM segments, weights 1 2 4 of a 9 um unit
+XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=4306                  ; 4 Mohm, its noise reaches the pair
+XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=4306
+* QTRIM segments, weights 1 2 4 of a 11 um unit
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
 * The pass switches are wide because their channel noise reaches the pair through its gm.
-XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
 XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
 XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99             ; 5.2 pF at code 0
-XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3467 wsw=0.42
-XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3467 wsw=0.42
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98             ; 5.83 pF at code 0
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=53.98 l=53.98
+XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3884 wsw=0.42
+XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3884 wsw=0.42
 
 * WIRE LOADS
 CWG1P G1P VSS 5f

@@ -1,17 +1,17 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28             ; 0.993 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=22.28 l=22.28
-XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
-XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0662 wsw=0.42
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=20.09 l=20.09             ; 0.807 pF at code 0
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=20.09 l=20.09
+XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0538 wsw=0.42
+XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0538 wsw=0.42
 
 * GATE NODE
-* Cd/(Cd + Cg) near 0.07 keeps the pair's swing near 35 mV with stage 1 at full scale
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24            ; 13.2 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=81.24 l=81.24
-XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.88 wsw=0.88
-XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.88 wsw=0.88
+* Cd/(Cd + Cg) near 0.05 keeps the pair's swing near 30 mV with stage 1 at full scale
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8            ; 15.1 pF at code 0
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8
+XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.0044 wsw=1.0
+XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.0044 wsw=1.0
 XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
@@ -54,10 +54,10 @@ XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.51 l=12.51             ; 0.313 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.51 l=12.51
-XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0209 wsw=0.42
-XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0209 wsw=0.42
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29             ; 0.353 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29
+XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0236 wsw=0.42
+XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0236 wsw=0.42
 
 * WIRE LOADS
 CWG2P G2P VSS 5f
