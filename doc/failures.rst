@@ -52,8 +52,8 @@ at 150 mV), and the body effect still moves the threshold with the mid-point. Ea
 resistor is now two (stage 1) or four (stage 2) series segments, each with its own gate divider
 from the output, set to 1.29 times the segment's mid-point share of the swing to follow the body
 effect too. The 1.5 pF dividers keep the device's own gate capacitance below 5 % of them. The
-read-out is 0.70 % at tt and 0.99 to 1.10 % over the corners at this step, and 0.98 to 1.61 %
-after the noise step below.
+read-out is 0.70 % at tt and 0.99 to 1.10 % over the corners at this step, and 0.71 to 1.33 %
+after the noise steps below.
 
 Servo lost at the hot corners
 -----------------------------
@@ -71,8 +71,8 @@ The first circuit gave 72 nV/√Hz at tt and 93 at ss_hot. A per-device breakdow
 noise summary showed the stage-1 pair at about half of the noise power, the feedback segments and
 stage 2 at about a sixth each, and at ss_hot 8 % from the minimum-size QTRIM pass switches,
 whose channel noise drives the cross-coupled gates. We scaled both stages by 1.5 in current,
-conductance and capacitance (49.5 to 71.6 µW) and widened the pass switches. Noise is now
-58.3 nV/√Hz at tt and 71.7 at ss_hot, which stays listed. A stage-1 NMOS of 1 um instead of 2 um
+conductance and capacitance (49.5 to 71.6 µW) and widened the pass switches. Noise was then
+58.3 nV/√Hz at tt and 71.7 at ss_hot. A stage-1 NMOS of 1 um instead of 2 um
 gave only 1 nV/√Hz and cost Q, so we kept 2 um. Widths of 90 um and 360 um instead of 180 um
 moved the ss_hot figure by −0.5 and +4.6 nV/√Hz.
 
@@ -81,6 +81,16 @@ current sources to a third and doubled the cross-coupled gates' bias resistors. 
 50.6 nV/√Hz at tt and 63.2 at ss_hot, but linearity rose to 1.4 to 3.9 % and ff_cold ran off the
 top of the trim, so we reverted it. The larger stage-1 swing pushed stage 2's pair and the
 cross-coupled gates further into compression.
+
+The step that met the row left the feedback resistor alone and raised stage 1's Cd share from
+0.2 to 0.27, which lowers the pair's and the feedback's input-referred noise and, through the
+higher stage-1 gain, stage 2's. Stage 2's Cd was cut by the same ratio, so the chain gain and the
+output swing stayed. The cross-coupled divider went from 0.13 to 0.107 with segments 22 % wider,
+so gn stayed while the gate swing fell, the Q current sources went from 1.5 to 0.5 µA and the
+gates' bias resistors from 2 to 4 MΩ. Noise is 45.9 nV/√Hz at tt and 57.7 at ss_hot. On the
+first run ff_cold ran 6.2 % off the top of the trim and its off-tune read-out reached 2.04 %;
+scaling every trimmed capacitor by 1.12 moved ss_hot to code 1 and ff_cold to code 14, and the
+read-out is 0.71 to 1.33 % over the corners.
 
 Servo replica and core feedback devices disagreed
 -------------------------------------------------
