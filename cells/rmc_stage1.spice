@@ -50,7 +50,7 @@ XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
 XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
 * The gates take their DC from the outputs' common-mode tap. Taken from the opposite output, the
-* bias resistor passes signal beside XCA and leads the gate drive by 30 deg, which detunes with level.
+* bias resistor passes signal beside XCAP and XCAN and leads the gate drive by 30 deg, which detunes with level.
 XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Mohm, 0.2 uS on each output
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=4306                  ; 4 Mohm, its noise reaches the pair
