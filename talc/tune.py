@@ -3,7 +3,7 @@ import numpy as np
 from talc import bench, measure, spice
 
 
-def noise(folder, vdd, code):
+def noise(folder, code):
     """Output noise at 500 kHz at the best code, and the demodulator's baseband noise.
 
     The demodulator is held in one switch state (carrier high), because ngspice has no periodic
@@ -37,7 +37,7 @@ def tune(folder):
     freq, carrier_response, sense_response = responses[code]
     f0, q = measure.centre_and_q(freq, carrier_response)
     gain = np.interp(f0, freq, carrier_response / sense_response)
-    amp_noise, demod_noise = noise(folder, vdd, code)
+    amp_noise, demod_noise = noise(folder, code)
 
     bench.emit("best_code", code)
     bench.emit("f0_khz", f0 / 1e3)
