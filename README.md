@@ -49,7 +49,7 @@ The stretch rows ran at tt with 20 fixed-seed mismatch samples: the offset is 0.
 
 A planted fault, the two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`), must make the linearity row fail, and the sign-off run checks that it does.
 
-`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt`. Every row holds there. The lowest figures are 20.7 dB of gain (ss −40 °C, low passives), a Q of 2.65 and −2.6 % of centre-frequency error (ff 105 °C, high passives), and 59.2 nV/√Hz of noise (ff 105 °C at 1.62 V).
+`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (schematic, from the run of 2026-12-23). Every row holds there. The lowest figures are 20.7 dB of gain (ss −40 °C, low passives), a Q of 2.65 and −2.6 % of centre-frequency error (ff 105 °C, high passives), and 59.2 nV/√Hz of noise (ff 105 °C at 1.62 V).
 
 The trim range is nearly used up: ss_hot lands on code 1 and ff_cold on code 14, and the passive crossings on codes 14 and 0, so the crossing with high passives has no spare code.
 
