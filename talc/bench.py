@@ -13,6 +13,7 @@ SENSOR_F = 2e-12
 PARASITIC_F = 5e-12
 FTRIM_CODES = range(16)
 QTRIM_NOMINAL = 4
+QTRIM_HIGHEST = 7
 SWEEP = "ac dec 200 150k 2.5meg"
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,20 +59,20 @@ def deck(title, body, control):
             f"{body}\n.control\n{control}\n.endc\n.end\n")
 
 
-def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL):
-    """AC response of every FTRIM code in one run: code -> (freq, carrier response, sense response)."""
+def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL, codes=FTRIM_CODES, name="sweep"):
+    """AC response of the given FTRIM codes in one run: code -> (freq, carrier response, sense response)."""
     steps = []
-    for code in FTRIM_CODES:
+    for code in codes:
         steps.append(f"{set_ftrim(code, vdd)}\n{SWEEP}\n"
                      f"let rc = mag(v(xtalc.aoutp) - v(xtalc.aoutn))\n"
                      f"let rs = mag(v(snsp) - v(snsn))\n"
-                     f"wrdata code{code:02d}.txt rc rs")
+                     f"wrdata {name}_code{code:02d}.txt rc rs")
     control = "set wr_singlescale\n" + "\n".join(steps)
-    text = deck("tune sweep", circuit(dcap, 0, qtrim, "ac"), control)
-    spice.run(text, folder, "sweep")
+    text = deck(f"tune {name}", circuit(dcap, 0, qtrim, "ac"), control)
+    spice.run(text, folder, name)
     responses = {}
-    for code in FTRIM_CODES:
-        table = spice.read_table(Path(folder) / f"code{code:02d}.txt", 3)
+    for code in codes:
+        table = spice.read_table(Path(folder) / f"{name}_code{code:02d}.txt", 3)
         responses[code] = table[:, 0], table[:, 1], table[:, 2]
     return responses
 

@@ -37,12 +37,17 @@ def tune(folder):
     freq, carrier_response, sense_response = responses[code]
     f0, q = measure.centre_and_q(freq, carrier_response)
     gain = np.interp(f0, freq, carrier_response / sense_response)
+    highest = bench.sweep_codes(folder, vdd, qtrim=bench.QTRIM_HIGHEST, codes=[code], name="highest_q")
+    freq, carrier_response, _ = highest[code]
+    _, q_highest = measure.centre_and_q(freq, carrier_response)
     amp_noise, demod_noise = noise(folder, code)
 
     bench.emit("best_code", code)
     bench.emit("f0_khz", f0 / 1e3)
     bench.emit("f0_error_pct", error_pct)
     bench.emit("q_loaded", q)
+    bench.emit("q_code7", q_highest)
+    bench.emit("q_code_ratio", q_highest / q)
     bench.emit("gain_db", 20 * np.log10(gain))
     bench.emit("noise_nv", amp_noise * 1e9)
     bench.emit("demod_noise_nv", demod_noise * 1e9)
