@@ -23,7 +23,7 @@ CBREAKPLUS XTALC.XBIAS.SENSE 0 1e-21
 CBREAKMINUS XTALC.XBIAS.REFERENCE 0 1e-21
 
 .control
-save xtalc.vcn xtalc.xbias.sense xtalc.xbias.reference xtalc.xbias.foot vdd
+save xtalc.xbias.mirror xtalc.vcn xtalc.xbias.sense xtalc.xbias.reference xtalc.xbias.foot vdd
 
 * OPERATING POINT
 op
@@ -38,6 +38,8 @@ echo "vcn_v = $&vcn"
 echo "vcn_headroom_mv = $&headroom_mv"
 echo "overdrive_v = $&overdrive"
 echo "replica_error_pct = $&replica_error"
+let mirror_v = v(xtalc.xbias.mirror)
+echo "mirror_v = $&mirror_v"
 
 * LOOP GAIN
 ac dec 40 10 1g

@@ -1,31 +1,31 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=20.09 l=20.09             ; 0.807 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=20.09 l=20.09
-XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0538 wsw=0.42
-XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.0538 wsw=0.42
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46             ; 0.807 pF at code 0
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.05816 wsw=0.42
+XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.05816 wsw=0.42
 
 * GATE NODE
 * Cd/(Cd + Cg) near 0.05 keeps the pair's swing near 30 mV with stage 1 at full scale
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8            ; 15.1 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8
-XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.0044 wsw=1.0
-XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.0044 wsw=1.0
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.77 l=79.77            ; 15.1 pF at code 0
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=79.77 l=79.77
+XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.086 wsw=1.0
+XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.086 wsw=1.0
 XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
 XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 
 * FEEDBACK RESISTOR
 * 400 kohm per side as four bootstrapped segments, for the larger output swing
-XFAP G2P F1P O2P VCN VSS rmc_fbseg cx=0.36 cy=1.89 w=3
-XFBP F1P F2P O2P VCN VSS rmc_fbseg cx=1.08 cy=1.17 w=3
-XFCP F2P F3P O2P VCN VSS rmc_fbseg cx=1.83 cy=0.427 w=3
-XFDP F3P O2P O2P VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAP G2P F1P O2P VCN VSS XCM rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBP F1P F2P O2P VCN VSS XCM rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCP F2P F3P O2P VCN VSS XCM rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDP F3P O2P O2P VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XFAN G2N F1N O2N VCN VSS rmc_fbseg cx=0.36 cy=1.89 w=3
-XFBN F1N F2N O2N VCN VSS rmc_fbseg cx=1.08 cy=1.17 w=3
-XFCN F2N F3N O2N VCN VSS rmc_fbseg cx=1.83 cy=0.427 w=3
-XFDN F3N O2N O2N VCN VSS rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAN G2N F1N O2N VCN VSS XCM rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBN F1N F2N O2N VCN VSS XCM rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCN F2N F3N O2N VCN VSS XCM rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDN F3N O2N O2N VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * INVERTERS
@@ -54,10 +54,10 @@ XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29             ; 0.353 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=13.29 l=13.29
-XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0236 wsw=0.42
-XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.0236 wsw=0.42
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21             ; 0.353 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21
+XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02551 wsw=0.42
+XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02551 wsw=0.42
 
 * WIRE LOADS
 CWG2P G2P VSS 5f

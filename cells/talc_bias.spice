@@ -16,20 +16,22 @@ Xshift common foot VSS sky130_fd_pr__res_high_po w=0.35 l=48 ; 0.63 uA times 48 
 Xsink foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; unit copy, 1 uA for the copy and both branches
 
 * REPLICA AND REFERENCE
-Xsource sense VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 0.2 uA, 60 mV across 300 k
-Xrep sense VCN foot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; core feedback unit
+* The replica's body is its own isolated p-well on the copied common mode, as in the core.
+Xsource sense VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; about 0.19 uA, 57 mV across 300 k; long for matching
+Xrep sense VCN foot common sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; core feedback unit
 Xrepp sense VCP foot VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; core feedback unit
-Xrefsource reference VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches the replica source
+Xrefsource reference VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; matches the replica source
 Xref reference foot VSS sky130_fd_pr__res_high_po w=0.35 l=300.5 ; 300 k at tt with the head
 
 * SERVO AMPLIFIER
 Xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a unit, about 0.45 uA
-Xinplus mirror sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; low VGS, tail keeps headroom at ss_cold
-Xinminus VCN reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the plus input
-Xload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, VCN reaches VDD - 80 mV
-* The output load is 30 % wider than the mirror diode. The amplifier gain is only about 160, and the skew
-* cancels the input offset it would need to hold VCN some 0.8 V above the mirror node.
-Xloadout VCN mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=4 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; skewed, see above
+Xinplus mirror sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt for tail headroom at ss_cold, large for offset
+Xinminus VCN reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches the plus input
+Xload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for output resistance; small, keeps the mirror pole high
+* The output load is 25 % wider than the mirror diode. VCN sits about 0.7 V above the mirror node, so the
+* output load sees a smaller drain voltage, and the skew cancels the input offset this would call for.
+* The replica error is -1.2 to +0.9 % over the corners with it.
+Xloadout VCN mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; skewed, see above
 Xcomp VCN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; dominant pole, about 4 pF
 
 * VCP TIE
