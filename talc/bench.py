@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -87,6 +88,17 @@ def search(responses, target=CARRIER_HZ):
             centres[code] = None
     code, error_pct = measure.best_code(centres, target)
     return code, error_pct, centres
+
+
+def result(log, label):
+    """The number that a deck echoed after label, once; anything else is an error."""
+    found = re.findall(rf"^{label} (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the log holds {len(found)} lines {label}, expected one")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise spice.SimulationError(f"{label} is not a number: {found[0]}") from error
 
 
 def emit(name, value):

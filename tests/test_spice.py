@@ -42,7 +42,7 @@ def test_run_returns_the_log_of_a_clean_deck(tmp_path):
     assert "RESULT 0.75" in log
 
 
-@pytest.mark.parametrize("module", ["talc.tune", "talc.readout"])
+@pytest.mark.parametrize("module", ["talc.tune", "talc.readout", "talc.offset", "talc.cmrr"])
 def test_bench_outside_signoff_exits_with_a_message(module, tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["SIGNOFF_DIR"] = str(tmp_path)

@@ -1,0 +1,38 @@
+import pytest
+
+from talc import bench, cmrr, spice
+from talc.measure import MeasureError
+
+LOG = "Circuit: offset\nRESULT -1.25e-3\nDIFFERENTIAL 14.1\nnoise line\nCOMMON 0.141\n"
+
+
+# ECHOED RESULTS
+
+def test_result_reads_the_echoed_number():
+    assert bench.result(LOG, "RESULT") == pytest.approx(-1.25e-3)
+    assert bench.result(LOG, "COMMON") == pytest.approx(0.141)
+
+
+@pytest.mark.parametrize("log", [
+    "RESULT 1.0\nRESULT 2.0\n",
+    "nothing here\n",
+    "RESULT abc\n",
+    "RESULT\n",
+])
+def test_result_rejects_a_missing_repeated_or_garbled_line(log):
+    with pytest.raises(spice.SimulationError):
+        bench.result(log, "RESULT")
+
+
+# COMMON-MODE REJECTION
+
+def test_rejection_of_known_gains_in_both_orders():
+    assert cmrr.rejection_db(14.1, 0.141) == pytest.approx(40.0)
+    assert cmrr.rejection_db(0.141, 14.1) == pytest.approx(-40.0)
+    assert cmrr.rejection_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("differential, common", [(1.0, 0.0), (0.0, 1.0), (-1.0, 0.1), (float("nan"), 0.1)])
+def test_rejection_fails_on_gains_that_are_not_positive(differential, common):
+    with pytest.raises(MeasureError):
+        cmrr.rejection_db(differential, common)
