@@ -8,17 +8,17 @@ XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corne
 XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 
 * INPUT CAPACITOR CD
-XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=46.65 l=46.65           ; 5.15 pF at code 0
-XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=46.65 l=46.65
-XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3714 wsw=0.42
-XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3714 wsw=0.42
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91           ; 5.15 pF at code 0
+XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91
+XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
+XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
 
 * GATE NODE
 * Cd/(Cd + Cg) near 0.27 trades the pair's noise against its swing, about 30 mV at full scale
-XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=76.15 l=76.15            ; 13.7 pF at code 0
-XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=76.15 l=76.15
-XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9898 wsw=0.92
-XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9898 wsw=0.92
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58            ; 13.7 pF at code 0
+XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58
+XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
+XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
 XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, margin on B at QTRIM 7
 XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
@@ -78,10 +78,10 @@ XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=49.61 l=49.61             ; 5.83 pF at code 0
-XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=49.61 l=49.61
-XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.4199 wsw=0.42
-XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.4199 wsw=0.42
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46             ; 5.5 pF at code 0, stage 2's input adds the rest
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46
+XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
+XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
 
 * WIRE LOADS
 CWG1P G1P VSS 5f

@@ -1,19 +1,20 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46             ; 0.807 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.05816 wsw=0.42
-XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.05816 wsw=0.42
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57             ; 1.19 pF at code 0
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
+XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
 
 * GATE NODE
-* Cd/(Cd + Cg) near 0.05 keeps the pair's swing near 30 mV with stage 1 at full scale
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.77 l=79.77            ; 15.1 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=79.77 l=79.77
-XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.086 wsw=1.0
-XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.086 wsw=1.0
-XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16             ; 20 fF Cf
-XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* Cd/(Cd + Cg) of 0.075 keeps the pair's input-referred noise low. The 0.4 pF Cf damps the stage
+* in return, so its gain, its gate swing and its phase at the carrier stay near those of a 0.05 share.
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25            ; 14.7 pF at code 0
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25
+XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
+XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
+XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14             ; 0.4 pF Cf
+XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 
 * FEEDBACK RESISTOR
 * 400 kohm per side as four bootstrapped segments, for the larger output swing
@@ -54,10 +55,10 @@ XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21             ; 0.353 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21
-XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02551 wsw=0.42
-XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02551 wsw=0.42
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28             ; 0.353 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28
+XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42
+XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42
 
 * WIRE LOADS
 CWG2P G2P VSS 5f
