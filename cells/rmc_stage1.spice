@@ -8,14 +8,14 @@ XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corne
 XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 
 * INPUT CAPACITOR CD
-XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91           ; 5.15 pF at code 0
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91           ; 4.40 pF at code 0
 XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91
 XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
 XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
 
 * GATE NODE
 * Cd/(Cd + Cg) near 0.27 trades the pair's noise against its swing, about 30 mV at full scale
-XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58            ; 13.7 pF at code 0
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58            ; 11.73 pF at code 0
 XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58
 XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
 XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
@@ -40,11 +40,12 @@ XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd
 XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
 
 * Q CURRENT SOURCES
-XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; half a unit, 0.5 uA
+XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; half the Q diode's width, 0.59 uA at tt
 XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CROSS-COUPLED PAIR
-* gates driven through a 0.107 divider so their swing stays near 25 mV at full scale
+* gates driven through a 0.107 divider (0.096 with the pair's own gate capacitance), so their swing
+* stays near 20 mV at full scale
 XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
 XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
@@ -78,7 +79,7 @@ XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46             ; 5.5 pF at code 0, stage 2's input adds the rest
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46             ; 4.70 pF at code 0, stage 2's input adds the rest
 XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46
 XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
 XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42

@@ -1,7 +1,7 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57             ; 1.19 pF at code 0
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57             ; 1.02 pF at code 0
 XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
 XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
@@ -9,7 +9,7 @@ XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.4
 * GATE NODE
 * Cd/(Cd + Cg) of 0.075 keeps the pair's input-referred noise low. The 0.4 pF Cf damps the stage
 * in return, so its gain, its gate swing and its phase at the carrier stay near those of a 0.05 share.
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25            ; 14.7 pF at code 0
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25            ; 12.6 pF at code 0
 XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25
 XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
 XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
@@ -38,7 +38,7 @@ XMNN O2N G2N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=2 nf=3 ad=8.7 as=8.7 pd=6
 XMT T2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=2 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74   ; 7.5 bias units, 7.5 uA
 
 * Q CURRENT SOURCES
-XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58   ; 0.75 unit, 0.75 uA
+XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58   ; 0.75 of the Q diode's width, 0.79 uA at tt
 XMQN O2N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * CROSS-COUPLED PAIR
@@ -55,7 +55,7 @@ XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28             ; 0.353 pF at code 0
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28             ; 0.30 pF at code 0
 XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28
 XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42
 XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42

@@ -100,3 +100,84 @@ replica read 300 kΩ across its 61 mV drop, although their mid-points differed b
 did not find the cause. With the present unit (w=1, l=6) the two stage-1 segments settle at
 204 kΩ against the 200 kΩ that their 1.5 bias units should give, so the gap is gone at tt. FTRIM
 would absorb such an error in any case.
+
+Margin round
+============
+
+The entries below were met while buying margin for the drawn core. Runs are ``signoff sim`` of
+one bench at the corners named, on the schematic.
+
+Q code dead above code 4 at ff_hot
+----------------------------------
+
+At ff_hot the loaded Q at the best code was 3.02 at QTRIM 4 and 2.94 at QTRIM 7. Each QTRIM
+pull-up (pfet, l = 0.15, gate at VDD when the segment is on) leaked about 2.4 nA into the 4 MΩ
+gate bias and lifted the cross-coupled gate 64 mV above the output, so the pair carried less
+current at code 7 than at code 4. The pull-ups are now l = 0.5, and ``q_code_ratio`` (Q at
+QTRIM 7 over Q at QTRIM 4) is 1.20 at ff_hot and 1.23 to 1.28 elsewhere.
+
+VCN against the servo amplifier's top at the hot corners
+--------------------------------------------------------
+
+Measured on the whole circuit, VCN sat 85 mV under VDD at ff_hot and 101 mV under it at ss_hot,
+the amplifier's output pfet left saturation, the loop gain fell to 7.8 and 16.6 dB, and the
+replica drop ended 5.6 % above the reference drop at ff_hot. The feedback NMOS had its body at
+VSS and its channel at the output common mode (0.9 to 1.26 V), which cost about 0.17 V of
+threshold at tt. Each stage's feedback devices, and the servo's replica, now sit in an isolated
+p-well tied to the common mode, which lowered VCN by about 0.15 V at every corner.
+
+Re-centring the amplifier after that showed its systematic offset. VCN sits about 0.7 V above
+the mirror node, and with w = 4 / l = 4 loads and the old 30 % skew the replica error ran from
+-6.3 % (ff_hot) to +1.1 %. Long loads with no skew gave +8.7 to +10 %, a skew of 25 % on
+w = 4 / l = 8 loads gives -1.2 to +0.9 %. Loads of w = 8 / l = 8 with inputs of w = 32 / l = 8
+dropped the phase margin at ss_cold to 40° (mirror and input poles near the 230 kHz crossover),
+so the inputs stayed at l = 4 (w = 24) and the loads small.
+
+Replica off the core's common mode
+----------------------------------
+
+Lengthening the replica's current sources (w = 6 / l = 8 instead of w = 3 / l = 4) lowered
+their current from 0.2 to 0.137 µA. The replica's mid-point then sat 34 mV under the core's
+output common mode, and at 0.08 V of overdrive the core's feedback conductance came out 29 %
+under the replica's. The centre frequency at ss_hot fell to -8.9 % at code 0 and the read-out
+to 2.2 to 4.0 % FS. We restored 0.19 µA with w = 9 / l = 8 sources and doubled the overdrive by
+making every feedback unit twice as long (l = 12), which the p-well's headroom allowed. The core
+segments now settle within 0.1 % of the replica's conductance at tt, the read-out is 0.54 to
+0.90 % FS, and the f0 spread of ten mismatch samples at a fixed code fell from 4.4 to 2.6 % at
+tt and from 3.4 to 2.0 % at ss_hot.
+
+CMRR at ss_cold: three attempts, not adopted
+--------------------------------------------
+
+The stage-1 tail sits at 64 mV at ss_cold and is in triode (gds 73 µS against 4.7 µS at tt),
+which leaves the common-mode degeneration near 10. Twenty samples give 31.8 dB at their worst
+there, against the stretch limit of 35 dB. The tail needs about 60 mV more, and only the two
+input devices' gate-source voltages can give it.
+
+Attempt 1, both input devices twice as wide (pfet 360/0.5, lvt nfet 360/2). The tail rose to
+104 mV and the worst sample at ss_cold to 35.9 dB, but the added gate and overlap capacitance
+lowered the loaded Q to 2.31 (ss_hot) to 2.56 (tt), ``q_code_ratio`` to 1.10 and the noise at
+ss_hot to 63.7 nV/√Hz.
+
+Attempt 2, one device at a time. Each gives about 20 mV of tail headroom (82 and 85 mV), and
+either alone costs about 0.5 of Q at ss_hot.
+
+Attempt 3, both devices doubled and the QTRIM segments 1.35 times wider to win the Q back. Q
+rose only to 2.43 (ss_hot) to 2.78 (ff_cold) and the noise at ss_hot stayed at 62.8 nV/√Hz.
+
+The stretch row stays unmet at ss_cold. The demodulated offset at ss_cold follows from the same
+cause: at the slow corners the baseline MIM is 11.5 % larger than the sensor's rest value, and
+the carrier's common-mode residue reaches the output through the mismatch.
+
+Noise at ss_hot
+---------------
+
+Stage 2's devices gave about 28 % of the output noise power, because its Cd share was only
+0.05. Raising the share to 0.075 with Cf kept at 20 fF gave 50.3 nV/√Hz, but the stage-2 gate
+swing rose 1.5 times and ss_hot fell to code 0. Rebuilding stage 2 as a capacitive-feedback
+amplifier (no Cg, Cd near Cf) gave 48.0 nV/√Hz with good tune figures, but the read-out reached
+3.39 % FS: stage 1's phase leads by about 7° more at full scale than at half scale, and the old
+stage 2's lag of about 30° at the carrier had turned that lead into a gain that cancels stage 1's
+compression. The adopted point keeps the topology, raises the Cd share to 0.075 and damps the
+stage with a 0.4 pF Cf, which matches the old phase at the peak (-30.6° against -30.5°). Noise
+at ss_hot is 53.0 nV/√Hz.
