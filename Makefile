@@ -48,9 +48,12 @@ mismatch: setup
 	  echo "  signoff sim $(CONFIG) tune --corner tt,ss_hot,ff_cold --samples 10"; \
 	  echo "  signoff sim $(CONFIG) offset cmrr --corner ss_cold --samples 20"; \
 	  signoff sim $(CONFIG) tune --corner tt,ss_hot,ff_cold --samples 10 --out build/mismatch/tune; \
-	  signoff sim $(CONFIG) offset cmrr --corner ss_cold --samples 20 --out build/mismatch/ss_cold; } \
-	  > runs/mismatch.txt 2>&1 || true
+	  first=$$?; \
+	  signoff sim $(CONFIG) offset cmrr --corner ss_cold --samples 20 --out build/mismatch/ss_cold; \
+	  second=$$?; \
+	  echo "exit codes: tune $$first, offset and cmrr $$second"; } > runs/mismatch.txt 2>&1
 	@cat runs/mismatch.txt
+	@! grep -q "exit codes: .*[1-9]" runs/mismatch.txt
 
 clean:
 	rm -rf build

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported ten faults (R1 to R10). A second reading of the
-plan against the specification added three cases (C1 to C3). The table keeps each case, what we
-changed, and the test or run that covers it. Figures are from the schematic, from the run of
-``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench is named.
+plan against the specification added three cases (C1 to C3). A review of the first circuit's
+netlists, operating points, waveforms and mismatch runs added nine more (D1 to D9). The tables keep
+each case, what we changed, and the test or run that covers it. Figures are from the schematic,
+from the run of ``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench or record is named.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,7 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
        over the corners.
      - high
      - FTRIM switches Cd, the gate node and the output node of both stages in proportion, so
-       f0 goes as 1/C. The chain is centred near 23.4 dB and spreads 22.2 to 24.1 dB over the
+       f0 goes as 1/C. The chain is centred near 23.1 dB and spreads 21.2 to 24.9 dB over the
        five corners, well inside the 6 dB that would call for the PTAT fallback.
      - ``gain`` and ``linearity`` at five corners
    * - R2
@@ -41,8 +42,8 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - Q at code 4 drifts out of range and code 7 oscillates at ss_cold.
      - high
      - The cross-coupled current is mirrored from IREF like the inverters, reaches the gates
-       through a 0.13 divider, and stays small against gf·(Cd + Cg + Co); a 25 fF MIM Cf adds
-       margin. Loaded Q is 3.02 to 3.45, and the ring-down ratio at QTRIM 7 is at most 0.006.
+       through a 0.107 divider, and stays small against gf·(Cd + Cg + Co); a 25 fF MIM Cf adds
+       margin. Loaded Q is 3.03 to 3.30, and the ring-down ratio at QTRIM 7 is at most 0.009.
      - ``q_loaded`` and ``no_oscillation`` (FTRIM 0 and 15, +200 fF) at five corners
    * - R5
      - Two starving sources do not fit under 1.62 V at ss_cold.
@@ -50,29 +51,30 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - NMOS-side starving only, with wide inverter devices (pfet 180/0.5, nfet_01v8_lvt 180/2 in
        stage 1). Every row runs at ss_cold, and the crossing run adds ss at −40 °C with low
        passives and ff at 105 °C at 1.62 V.
-     - every row at ss_cold; ``startup`` at ss_cold (100.5 us); ``make crossings``
+     - every row at ss_cold; ``startup`` at ss_cold (96.5 us); ``make crossings``
        (``runs/crossings.txt``)
    * - R6
      - Noise budget cannot be met as split; ss_hot exceeds 60 nV/√Hz.
      - high
-     - Both stages run at 1.5 times the first current (71.6 µW in all), stage 1's Cd share is
+     - Both stages run at 1.5 times the first current (73.4 µW in all), stage 1's Cd share is
        raised to 0.27, and its Q sources and cross-coupled bias resistors are quietened. Noise is
-       45.9 nV/√Hz at tt and 57.7 at ss_hot.
+       44.1 nV/√Hz at tt and 53.0 at ss_hot, after D6.
      - ``noise`` at tt and ss_hot
    * - R7
      - The PMOS half of the triode resistor cannot reach triode.
      - medium
-     - VCP sits at VSS and the nfet_01v8_lvt carries gf. The servo settles with only 0.08 to
-       0.15 V of overdrive, not the 0.39 V the plan expected. At that level a triode device with a
-       fixed gate is far from linear, so each feedback resistor is split into segments whose gates
-       follow the channel and the body effect (see ``doc/failures.rst``). Linearity at ss_cold is
-       1.01 %.
-     - ``servo.vcn_v`` (1.57 V at tt) and ``servo.overdrive_v`` (0.113 V at tt); ``linearity`` at ss_cold
+     - VCP sits at VSS and the nfet_01v8_lvt carries gf. The first servo settled with only 0.08
+       to 0.15 V of overdrive, not the 0.39 V the plan expected. At that level a triode device with
+       a fixed gate is far from linear, so each feedback resistor is split into segments whose
+       gates follow the channel and the body effect (see ``doc/failures.rst``). Since D5 the
+       feedback devices sit in isolated p-wells and are twice as long, with about 0.15 V of
+       overdrive at tt and 0.10 V at ss_cold in the core. Linearity at ss_cold is 0.90 %.
+     - ``servo.vcn_v`` (1.49 V at tt) and ``servo.overdrive_v`` (0.203 V at tt); ``linearity`` at ss_cold
    * - R8
      - The demodulator's transmission gates switch off on the positive peaks at ss_cold.
      - medium
      - The stage-2 outputs are AC-coupled through 4 pF and re-biased to 0.4 V through 4 MΩ.
-     - ``function`` at ss_cold (525 mV); ``demod`` bench (gain ratio 0.949 at a 0.55 V input
+     - ``function`` at ss_cold (510 mV); ``demod`` bench (gain ratio 0.949 at a 0.55 V input
        common mode at ss_cold)
    * - R9
      - Each stage's input is a lossy load at 500 kHz that stage 1's Q and the model must include.
@@ -84,7 +86,7 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - A 4-bit binary trim cannot give 2.0x with steps of 6 % or less.
      - medium
      - Trim of all frequency-setting capacitance, range 2.0x; the peak is interpolated.
-       The best-code error is −1.92 to +0.77 %, with ss_hot on code 1 and ff_cold on code 14.
+       The best-code error is −1.93 to +1.32 %, with ss_hot on code 3 and ff_cold on code 14 (see D2).
      - ``f0_error`` at five corners; ``test_peak_between_coarse_grid_points``
    * - C1
      - The cross-coupled gates see the full output swing, and their exponential gn grows with
@@ -94,13 +96,13 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
        outputs (a bias resistor to the opposite output passed signal beside the divider and led
        the drive by 30°). At +200 fF the divider holds each gate near 19 mV, and linearity is met
        at every corner.
-     - ``cross_swing`` (``readout.cross1_mv``, at most 50 mV differential; 33.2 to 39.3 mV);
+     - ``cross_swing`` (``readout.cross1_mv``, at most 50 mV differential; 34.6 to 40.1 mV);
        ``linearity``
    * - C2
      - ``model_gain`` has no lower limit, so a model that reads low passes.
      - medium
      - The model is not built yet. Its pending entry carries the rule: ``gain_error_db`` is model
-       gain less transistor gain, and the project adds a lower bound of −1 dB when it lands.
+       gain less transistor gain, and the locked row now holds it to −1 to +1 dB.
      - ``model`` on the pending list
    * - C3
      - The start-up row compares the circuit with its own final state, so a stuck bias passes.
@@ -108,5 +110,99 @@ changed, and the test or run that covers it. Figures are from the schematic, fro
      - The startup bench compares the state at 300 µs after a ramp from zero with the operating
        point the other benches start from, and prints the servo's reference drop. Two rows of the
        project hold them.
-     - ``startup_state`` (at most 0.40 mV off) and ``startup_live`` (reference drop at least
-       55.9 mV) at five corners
+     - ``startup_state`` (at most 0.36 mV off) and ``startup_live`` (reference drop at least
+       50.2 mV) at five corners
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - At ff_hot the Q code does nothing above code 4 (Q 3.02 at QTRIM 4, 2.94 at QTRIM 7),
+       because the minimum-length QTRIM pull-ups leak into the 4 MΩ gate bias.
+     - high
+     - Pull-ups at l = 0.5. Q at QTRIM 7 over Q at QTRIM 4 is 1.20 (ff_hot) to 1.28.
+     - ``q_code`` (``tune.q_code_ratio`` at least 1.15) at five corners; ``tune.q_code7``
+   * - D2
+     - The trim runs out under mismatch at ss_hot (six of ten samples on code 0, one at
+       −4.15 %), and the spread follows VCN.
+     - high
+     - The trim steps by at most 6.86 % (range 1.96 to 1.98), and the five corners sit between
+       codes 2.9 (ss_hot) and 13.9 (ff_cold) before rounding. The arithmetic: at code 0 the
+       corners span 944/599 = 1.58 times, and a 7 % step gives 1 + 15 × 0.07 = 2.05 over the
+       whole code range, so 1.58 fits in about 10.9 codes. We put the 2.9 codes of spare room
+       toward code 0, where the layout's capacitance will move every corner. The servo's
+       mismatch sensitivity fell with the doubled overdrive, larger current sources and a larger
+       amplifier (see D5): at a fixed code the f0 spread of ten samples fell from 4.4 to 2.6 %
+       at tt and from 3.4 to 2.0 % at ss_hot.
+     - ``f0_mismatch`` (ten samples at tt and ss_hot, −2.8 to +2.2 %); ``make mismatch`` adds
+       ff_cold (codes 12 to 15, −1.4 to +1.2 %)
+   * - D3
+     - CMRR at ss_cold: the stage-1 tail sits at 64 mV, in triode, and the worst of 20 samples
+       gives 31.2 dB.
+     - medium (stretch)
+     - Not reached. Doubling both input devices gives the tail 104 mV and 35.9 dB, but costs
+       Q (2.31 at ss_hot), the Q code's ratio (1.10) and noise (63.7 nV/√Hz at ss_hot). Three
+       attempts are in ``doc/failures.rst``. The row is met at tt (35.8 dB) and listed as
+       unmet at ss_cold (31.8 dB).
+     - ``cmrr`` (20 samples at tt); ``make mismatch`` at ss_cold; ``signoff/pending``
+   * - D4
+     - Offset at ss_cold, 3σ of 5.05 mV, and the offset deck ran at FTRIM 7, not at the
+       corner's best code.
+     - medium (stretch)
+     - The offset and CMRR benches now search each sample's best code. The offset at ss_cold
+       is 5.07 mV (3σ of 20 samples) and follows from D3: at the slow corners the baseline MIM is
+       11.5 % above the sensor's rest value, and the common-mode residue reaches the output
+       through the mismatch. Met at tt (0.99 mV).
+     - ``offset`` (20 samples at tt); ``make mismatch`` at ss_cold; ``signoff/pending``
+   * - D5
+     - The servo at ff_hot: VCN 85 mV under VDD, loop gain 7.8 dB, replica drop 5.6 % above the
+       reference; the servo bench loaded talc_bias with stand-in devices.
+     - high
+     - The feedback devices and the replica sit in isolated p-wells on the common mode, which
+       removes about 0.17 V of body effect, so VCN keeps 159 mV (ss_hot) to 440 mV of
+       headroom with twice the overdrive. The amplifier has larger inputs, long loads and a
+       25 % skew. The servo bench now loads the whole circuit and prints
+       ``replica_error_pct``: −1.2 to +0.9 % over the corners, and +3.3 % at the ff 105 °C
+       1.62 V crossing, which stands in ``signoff/pending``. The replica and the core segments
+       agree within 0.1 % at tt.
+     - ``replica_error`` (at most ±2 %) and ``servo_phase_margin`` at five corners;
+       ``make crossings``
+   * - D6
+     - Noise has 4 % of margin at ss_hot (57.7 nV/√Hz), with stage 2 at 28 % of the noise power
+       because its Cd share is 0.05.
+     - medium (target)
+     - Stage 2's Cd share is 0.075 and a 0.4 pF Cf holds its gain, gate swing and phase. Noise is
+       53.0 nV/√Hz at ss_hot and 44.1 at tt, with power at 73.4 µW including the reference.
+     - ``noise`` at tt and ss_hot; ``power`` at tt
+   * - D7
+     - ``make readout`` and ``make check`` fail where the system Python refuses pip installs.
+     - medium
+     - Every Python step, the command benches and post scripts included, runs from a virtual
+       environment under ``build/``, and ``.ci/run`` installs Python's venv where it is missing.
+     - ``make readout`` and ``.ci/run`` with ``PATH=/usr/local/bin:/usr/bin:/bin`` and an empty
+       HOME
+   * - D8
+     - ``power_uw`` counted VDD only, and the power deck ran at FTRIM 7.
+     - low
+     - The figure adds the supply that feeds IREF (1.8 µW), and the deck runs at the typical
+       corner's best code, 8: 73.4 µW.
+     - ``power`` at tt (``power.vdd_uw``, ``power.iref_uw``)
+   * - D9
+     - Comments and README disagreed with the circuit: the cross-coupled divider, the Q source
+       currents, the inverter pfet's inversion level, the feedback overdrive, and the effect of
+       QTRIM on f0.
+     - low
+     - Each corrected from the operating point at tt: divider 0.107 (0.096 with the pair's gate
+       capacitance), Q sources 0.59 and 0.79 µA, pfet at gm/Id 17 (moderate inversion),
+       overdrive about 0.15 V at tt and 0.10 V at ss_cold. The README's pin table says that a
+       Q step lowers f0 by 1 to 1.5 %, so FTRIM is searched again after QTRIM changes.
+     - reading of the cells and README against ``tune`` and the operating point
