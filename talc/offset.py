@@ -1,7 +1,5 @@
 from talc import bench, spice
-
-SETTLE = 130e-6
-AVERAGE = 10 * bench.PERIOD
+from talc.readout import AVERAGE, SETTLE
 
 
 def offset(folder):
