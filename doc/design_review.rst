@@ -173,7 +173,7 @@ Review of the first circuit
        25 % skew. The servo bench now loads the whole circuit and prints
        ``replica_error_pct``: −1.2 to +0.9 % over the corners, and +3.3 % at the ff 105 °C
        1.62 V crossing, which stands in ``signoff/pending``. The replica and the core segments
-       agree within 0.1 % at tt.
+       agree within 0.2 % at tt.
      - ``replica_error`` (at most ±2 %) and ``servo_phase_margin`` at five corners;
        ``make crossings``
    * - D6

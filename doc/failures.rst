@@ -124,7 +124,7 @@ the amplifier's output pfet left saturation, the loop gain fell to 7.8 and 16.6 
 replica drop ended 5.6 % above the reference drop at ff_hot. The feedback NMOS had its body at
 VSS and its channel at the output common mode (0.9 to 1.26 V), which cost about 0.17 V of
 threshold at tt. Each stage's feedback devices, and the servo's replica, now sit in an isolated
-p-well tied to the common mode, which lowered VCN by about 0.15 V at every corner.
+p-well tied to the common mode, which lowered VCN by 0.10 (ss_cold) to 0.20 V (ff_hot).
 
 Re-centring the amplifier after that showed its systematic offset. VCN sits about 0.7 V above
 the mirror node, and with w = 4 / l = 4 loads and the old 30 % skew the replica error ran from
@@ -142,7 +142,7 @@ output common mode, and at 0.08 V of overdrive the core's feedback conductance c
 under the replica's. The centre frequency at ss_hot fell to -8.9 % at code 0 and the read-out
 to 2.2 to 4.0 % FS. We restored 0.19 µA with w = 9 / l = 8 sources and doubled the overdrive by
 making every feedback unit twice as long (l = 12), which the p-well's headroom allowed. The core
-segments now settle within 0.1 % of the replica's conductance at tt, the read-out is 0.54 to
+segments now settle within 0.2 % of the replica's conductance at tt, the read-out is 0.54 to
 0.90 % FS, and the f0 spread of ten mismatch samples at a fixed code fell from 4.4 to 2.6 % at
 tt and from 3.4 to 2.0 % at ss_hot.
 
