@@ -1,18 +1,23 @@
-import re
-
-import numpy as np
-
 from talc import bench, measure, spice
 
 POINTS_FF = (-200, -100, 0, 100, 200)
 SETTLE = 130e-6
 AVERAGE = 10 * bench.PERIOD
 GATES = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2", "cross1": "xtalc.xcore.xs1.xg"}
-RESULT = re.compile(r"^RESULT (\w+) (\S+)$", re.MULTILINE)
 
 
 def point_name(point):
     return f"out_{'m' if point < 0 else 'p'}{abs(point)}"
+
+
+def averaged_output(name):
+    """Deck lines for one transient whose differential output, averaged after settling, is echoed
+    as RESULT name."""
+    stop = SETTLE + AVERAGE
+    return f"""tran 20n {stop:.6g} 0 20n
+let out = v(outp) - v(outn)
+meas tran {name} avg out from={SETTLE:.6g} to={stop:.6g}
+echo RESULT {name} $&{name}"""
 
 
 def transients(folder, code):
@@ -20,14 +25,10 @@ def transients(folder, code):
     stop = SETTLE + AVERAGE
     steps = []
     for point in POINTS_FF:
-        name = point_name(point)
         dcap = point * 1e-15
         steps.append(f"""alter CSP = {bench.SENSOR_F + dcap:.6g}
 alter CSN = {bench.SENSOR_F - dcap:.6g}
-tran 20n {stop:.6g} 0 20n
-let out = v(outp) - v(outn)
-meas tran {name} avg out from={SETTLE:.6g} to={stop:.6g}
-echo RESULT {name} $&{name}""")
+{averaged_output(point_name(point))}""")
     for label, node in GATES.items():
         steps.append(f"""let {label} = v({node}p) - v({node}n)
 meas tran {label}_top max {label} from={SETTLE:.6g} to={stop:.6g}
@@ -36,13 +37,9 @@ echo RESULT {label}_top $&{label}_top
 echo RESULT {label}_bottom $&{label}_bottom""")
     body = bench.circuit(0.0, code, bench.QTRIM_NOMINAL, "pulse")
     log = spice.run(bench.deck("readout", body, "\n".join(steps)), folder, "readout")
-    found = {name: float(value) for name, value in RESULT.findall(log)}
     expected = [point_name(point) for point in POINTS_FF]
     expected += [f"{g}_{end}" for g in GATES for end in ("top", "bottom")]
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise spice.SimulationError(f"readout log lacks {', '.join(missing)}")
-    return found
+    return {name: bench.result(log, f"RESULT {name}") for name in expected}
 
 
 def readout(folder):

@@ -13,6 +13,12 @@ def test_result_reads_the_echoed_number():
     assert bench.result(LOG, "COMMON") == pytest.approx(0.141)
 
 
+def test_result_tells_named_lines_apart():
+    log = "RESULT out_p200 0.25\nRESULT out_p2000 9\nRESULT out_m200 -0.25\n"
+    assert bench.result(log, "RESULT out_p200") == pytest.approx(0.25)
+    assert bench.result(log, "RESULT out_m200") == pytest.approx(-0.25)
+
+
 @pytest.mark.parametrize("log", [
     "RESULT 1.0\nRESULT 2.0\n",
     "nothing here\n",
