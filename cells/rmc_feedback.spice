@@ -12,5 +12,4 @@ XM A G B BODY sky130_fd_pr__nfet_01v8_lvt w={w} l=12 ad={0.29*w} as={0.29*w} pd=
 XCX O G sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cx)} l={sqrt(500*cx)}
 XCY G VSS sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cy)} l={sqrt(500*cy)}
 XR VCN G VSS sky130_fd_pr__res_high_po w=0.35 l=4300                            ; 4 Mohm, 2 deg at 500 kHz
-CWG G VSS 5f
 .ends rmc_fbseg

@@ -13,11 +13,6 @@ XS2 X2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w={4*wsw} l=0.15 ad={1.16*wsw} as={1.1
 * weight 8
 XC3 NODE X3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(4000*cu)} l={sqrt(4000*cu)}
 XS3 X3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w={8*wsw} l=0.15 ad={2.32*wsw} as={2.32*wsw} pd={16*wsw+0.58} ps={16*wsw+0.58}
-* wire loads
-CW0 X0 VSS 5f
-CW1 X1 VSS 5f
-CW2 X2 VSS 5f
-CW3 X3 VSS 5f
 .ends rmc_ftrim_shunt
 
 * SERIES ARRAY
@@ -36,9 +31,4 @@ XC2 B X2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(2000*cu)} l={sqrt(2000*cu)}
 * weight 8
 XS3 A B3 X3 VSS sky130_fd_pr__nfet_01v8_lvt w={8*wsw} l=0.15 ad={2.32*wsw} as={2.32*wsw} pd={16*wsw+0.58} ps={16*wsw+0.58}
 XC3 B X3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(4000*cu)} l={sqrt(4000*cu)}
-* wire loads
-CW0 X0 VSS 5f
-CW1 X1 VSS 5f
-CW2 X2 VSS 5f
-CW3 X3 VSS 5f
 .ends rmc_ftrim_series

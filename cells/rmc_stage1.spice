@@ -8,19 +8,21 @@ XRBP SNSP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076        ; 1 Mohm, corne
 XRBN SNSN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1076
 
 * INPUT CAPACITOR CD
-XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91           ; 4.40 pF at code 0
-XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=46.91 l=46.91
+XCDP G1P SNSP sky130_fd_pr__cap_mim_m3_1 w=43.25 l=43.25           ; 3.77 pF, 3.97 pF with the plate fringe that extraction adds
+XCDN G1N SNSN sky130_fd_pr__cap_mim_m3_1 w=43.25 l=43.25
 XTDP SNSP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
 XTDN SNSN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.3685 wsw=0.42
 
 * GATE NODE
-* Cd/(Cd + Cg) near 0.27 trades the pair's noise against its swing, about 30 mV at full scale
-XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58            ; 11.73 pF at code 0
-XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=76.58 l=76.58
+* The drawn MIMs of the gate and output nodes sit under their targets by what the drawn core adds
+* to VSS (0.64 pF on the gate, 0.37 pF on the output), so the codes and ratios hold after extraction.
+* Cd/(Cd + Cg) near 0.28 trades the pair's noise against its swing, about 30 mV at full scale
+XCGP G1P VSS sky130_fd_pr__cap_mim_m3_1 w=68.48 l=68.48            ; 9.42 pF at code 0
+XCGN G1N VSS sky130_fd_pr__cap_mim_m3_1 w=68.48 l=68.48
 XTGP G1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
 XTGN G1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.9819 wsw=0.92
-XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54             ; 25 fF Cf, margin on B at QTRIM 7
-XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+XCFP G1P O1P sky130_fd_pr__cap_mim_m3_1 w=2 l=2                   ; smallest MIM, 9 fF; the inverters' contacts and the straps add 36 fF
+XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * FEEDBACK RESISTOR
 * 200 kohm per side as two bootstrapped segments, each seeing half the swing
@@ -44,11 +46,11 @@ XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps
 XMQN O1N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CROSS-COUPLED PAIR
-* gates driven through a 0.107 divider (0.096 with the pair's own gate capacitance), so their swing
+* gates driven through a 0.12 divider (0.10 with the pair's own gate capacitance), so their swing
 * stays near 20 mV at full scale
-XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+XCAP O1N XGP sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
-XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
+XCAN O1P XGN sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=25.9 l=25.9
 * The gates take their DC from the outputs' common-mode tap. Taken from the opposite output, the
 * bias resistor passes signal beside XCAP and XCAN and leads the gate drive by 30 deg, which detunes with level.
@@ -56,49 +58,32 @@ XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Moh
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=4306                  ; 4 Mohm, its noise reaches the pair
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=4306
-* QTRIM segments, weights 1 2 4 of a 11 um unit
+* QTRIM segments, weights 1 2 4 of a 16.5 um unit, wide enough to give back the Q that the drawn
+* core's coupling from output to gate takes
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.
 * The pass switches are wide because their channel noise reaches the pair through its gm.
-XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XX0P O1P QG0P VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
 XE0P XGP QTRIM0 QG0P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0P QG0P QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XX1P O1P QG1P VDD VDD sky130_fd_pr__pfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 XE1P XGP QTRIM1 QG1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1P QG1P QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+XX2P O1P QG2P VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=2 ad=9.57 as=19.14 pd=66.58 ps=133.16
 XE2P XGP QTRIM2 QG2P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2P QG2P QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XX0N O1N QG0N VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58
 XE0N XGN QTRIM0 QG0N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU0N QG0N QTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XX1N O1N QG1N VDD VDD sky130_fd_pr__pfet_01v8 w=33 l=0.5 ad=9.57 as=9.57 pd=66.58 ps=66.58
 XE1N XGN QTRIM1 QG1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU1N QG1N QTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+XX2N O1N QG2N VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=2 ad=9.57 as=19.14 pd=66.58 ps=133.16
 XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46             ; 4.70 pF at code 0, stage 2's input adds the rest
-XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=48.46 l=48.46
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=44.68 l=44.68             ; 4.02 pF at code 0, stage 2's input adds the rest
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=44.68 l=44.68
 XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
 XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
-
-* WIRE LOADS
-CWG1P G1P VSS 5f
-CWG1N G1N VSS 5f
-CWO1P O1P VSS 5f
-CWO1N O1N VSS 5f
-CWXGP XGP VSS 5f
-CWXGN XGN VSS 5f
-CWXCM XCM VSS 5f
-CWF1P F1P VSS 5f
-CWF1N F1N VSS 5f
-CWT1 T1 VSS 5f
-CWQG0P QG0P VSS 5f
-CWQG1P QG1P VSS 5f
-CWQG2P QG2P VSS 5f
-CWQG0N QG0N VSS 5f
-CWQG1N QG1N VSS 5f
-CWQG2N QG2N VSS 5f
 .ends rmc_stage1

@@ -1,20 +1,21 @@
 .subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
 
 * INPUT CAPACITOR CD
-XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57             ; 1.02 pF at code 0
-XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
+XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81             ; 0.88 pF, 0.92 pF with the plate fringe
+XCDN G2N O1N sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81
 XTDP O1P G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
 XTDN O1N G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_series cu=0.08526 wsw=0.42
 
 * GATE NODE
-* Cd/(Cd + Cg) of 0.075 keeps the pair's input-referred noise low. The 0.4 pF Cf damps the stage
+* The gate and output MIMs are drawn under their targets by what the drawn core adds to VSS.
+* Cd/(Cd + Cg) of 0.078 keeps the pair's input-referred noise low. The 0.4 pF Cf damps the stage
 * in return, so its gain, its gate swing and its phase at the carrier stay near those of a 0.05 share.
-XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25            ; 12.6 pF at code 0
-XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=79.25 l=79.25
+XCGP G2P VSS sky130_fd_pr__cap_mim_m3_1 w=70.88 l=70.88            ; 10.1 pF at code 0, 10.8 pF with the layout
+XCGN G2N VSS sky130_fd_pr__cap_mim_m3_1 w=70.88 l=70.88
 XTGP G2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
 XTGN G2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=1.049 wsw=1.0
-XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14             ; 0.4 pF Cf
-XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+XCFP G2P O2P sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5               ; 0.37 pF, 0.40 pF with the straps' coupling
+XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 * FEEDBACK RESISTOR
 * 400 kohm per side as four bootstrapped segments, for the larger output swing
@@ -42,10 +43,10 @@ XMQP O2P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.5
 XMQN O2N VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * CROSS-COUPLED PAIR
-* fixed and small, through a 0.1 divider, biased from the common-mode tap as in stage 1
-XCAP O2N XGP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* fixed and small, through a 0.15 divider, biased from the common-mode tap as in stage 1
+XCAP O2N XGP sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCBQP XGP VDD sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
-XCAN O2P XGN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCAN O2P XGN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCBQN XGN VDD sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 XRMP O2P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRMN O2N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
@@ -55,22 +56,8 @@ XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT NODE
-XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28             ; 0.30 pF at code 0
-XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.28 l=12.28
+XCOP O2P VSS sky130_fd_pr__cap_mim_m3_1 w=11.32 l=11.32             ; 0.26 pF at code 0
+XCON O2N VSS sky130_fd_pr__cap_mim_m3_1 w=11.32 l=11.32
 XTOP O2P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42
 XTON O2N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.02531 wsw=0.42
-
-* WIRE LOADS
-CWG2P G2P VSS 5f
-CWG2N G2N VSS 5f
-CWXGP XGP VSS 5f
-CWXGN XGN VSS 5f
-CWXCM XCM VSS 5f
-CWF1P F1P VSS 5f
-CWF2P F2P VSS 5f
-CWF3P F3P VSS 5f
-CWF1N F1N VSS 5f
-CWF2N F2N VSS 5f
-CWF3N F3N VSS 5f
-CWT2 T2 VSS 5f
 .ends rmc_stage2

@@ -8,8 +8,4 @@
 XS1 VDD VSS SNSP SNSN CARB VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
 + O1P O1N rmc_stage1
 XS2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 AOUTP AOUTN rmc_stage2
-
-* WIRE LOADS
-CWO1P O1P VSS 5f
-CWO1N O1N VSS 5f
 .ends talc_core

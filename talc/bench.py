@@ -55,12 +55,28 @@ def circuit(dcap, ftrim, qtrim, kind):
             f"VDD VDD 0 {{vdd}}\nVREF REFS 0 {{vdd}}\nIREF REFS IREF 1u\n{carrier(kind)}\n")
 
 
-def deck(title, body, control):
-    return (f"{title}\n{spice.header()}.include {ROOT / 'cells' / 'talc.spice'}\n"
+def core_net(path):
+    """A probe below the core's own nets. The drawn core is extracted flat (xs1/g1p becomes
+    xs1_g1p), so the name depends on the netlist that the sign-off run prepared."""
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set: run the bench through signoff") from error
+    if not netlist.is_file():
+        raise spice.SimulationError(f"{netlist} is missing")
+    hierarchical = re.search(r"^\.subckt\s+rmc_stage1\b", netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+    return "xtalc.xcore." + (path if hierarchical else path.replace(".", "_"))
+
+
+def deck(title, body, control, beside=()):
+    """A bench deck; beside names the blocks that a configuration listing only the core must add."""
+    cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in beside)
+    return (f"{title}\n{spice.header()}{cells}.include {ROOT / 'cells' / 'talc.spice'}\n"
             f"{body}\n.control\n{control}\n.endc\n.end\n")
 
 
-def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL, codes=FTRIM_CODES, name="sweep"):
+def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL, codes=FTRIM_CODES, name="sweep",
+                beside=()):
     """AC response of the given FTRIM codes in one run: code -> (freq, carrier response, sense response)."""
     steps = []
     for code in codes:
@@ -69,7 +85,7 @@ def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL, codes=FTRIM_CODE
                      f"let rs = mag(v(snsp) - v(snsn))\n"
                      f"wrdata {name}_code{code:02d}.txt rc rs")
     control = "set wr_singlescale\n" + "\n".join(steps)
-    text = deck(f"tune {name}", circuit(dcap, 0, qtrim, "ac"), control)
+    text = deck(f"tune {name}", circuit(dcap, 0, qtrim, "ac"), control, beside)
     spice.run(text, folder, name)
     responses = {}
     for code in codes:

@@ -3,7 +3,7 @@ from talc import bench, measure, spice
 POINTS_FF = (-200, -100, 0, 100, 200)
 SETTLE = 130e-6
 AVERAGE = 10 * bench.PERIOD
-GATES = {"gate1": "xtalc.xcore.xs1.g1", "gate2": "xtalc.xcore.xs2.g2", "cross1": "xtalc.xcore.xs1.xg"}
+GATES = {"gate1": "xs1.g1", "gate2": "xs2.g2", "cross1": "xs1.xg"}
 
 
 def point_name(point):
@@ -29,7 +29,8 @@ def transients(folder, code):
         steps.append(f"""alter CSP = {bench.SENSOR_F + dcap:.6g}
 alter CSN = {bench.SENSOR_F - dcap:.6g}
 {averaged_output(point_name(point))}""")
-    for label, node in GATES.items():
+    for label, path in GATES.items():
+        node = bench.core_net(path)
         steps.append(f"""let {label} = v({node}p) - v({node}n)
 meas tran {label}_top max {label} from={SETTLE:.6g} to={stop:.6g}
 meas tran {label}_bottom min {label} from={SETTLE:.6g} to={stop:.6g}

@@ -42,3 +42,31 @@ def test_rejection_of_known_gains_in_both_orders():
 def test_rejection_fails_on_gains_that_are_not_positive(differential, common):
     with pytest.raises(MeasureError):
         cmrr.rejection_db(differential, common)
+
+
+# CORE PROBES
+
+SCHEMATIC_CORE = (".subckt talc_core VDD VSS\nXS1 VDD VSS rmc_stage1\n.ends\n"
+                  ".SUBCKT rmc_stage1 VDD VSS\n.ends\n")
+EXTRACTED_CORE = (".subckt talc_core VDD VSS\nX0 xs1_g1p xs1_o1p VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3\n"
+                  "* rmc_stage1 named only in a comment\n.ends\n")
+
+
+@pytest.mark.parametrize("text, expected", [
+    (SCHEMATIC_CORE, "xtalc.xcore.xs1.g1"),
+    (EXTRACTED_CORE, "xtalc.xcore.xs1_g1"),
+], ids=["schematic", "extracted"])
+def test_core_net_follows_the_netlist(tmp_path, monkeypatch, text, expected):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert bench.core_net("xs1.g1") == expected
+
+
+def test_core_net_fails_without_a_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(spice.SimulationError):
+        bench.core_net("xs1.g1")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(spice.SimulationError):
+        bench.core_net("xs1.g1")

@@ -75,3 +75,10 @@ def test_wire_loads_follow_the_estimate():
                 value = line.split()[3]
                 allowed = ("20f",) if path.name == "talc.spice" else ("5f",)
                 assert value in allowed, f"{path.name}: {line}"
+
+
+def test_drawn_core_carries_no_wire_loads():
+    drawn = [CELLS / "talc_core.spice"] + sorted(CELLS.glob("rmc_*.spice"))
+    for path in drawn:
+        loads = [line for line in statements(path) if line.upper().startswith("C")]
+        assert not loads, f"{path.name} is drawn, so extraction gives its wiring: {loads}"
