@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported ten faults (R1 to R10). A second reading of the
 plan against the specification added three cases (C1 to C3). A review of the first circuit's
-netlists, operating points, waveforms and mismatch runs added nine more (D1 to D9). The tables keep
-each case, what we changed, and the test or run that covers it. Figures are from the schematic,
-from the run of ``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench or record is named.
+netlists, operating points, waveforms and mismatch runs added nine more (D1 to D9), and a
+reading of the layout and model plans added five (W1 to W5). The tables keep each case, what we
+changed, and the test or run that covers it. Figures of R1 to D9 are from the schematic, from the
+run of ``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench or record is named; those of
+W1 to W5 are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -206,3 +208,35 @@ Review of the first circuit
        overdrive about 0.15 V at tt and 0.10 V at ss_cold. The README's pin table says that a
        Q step lowers f0 by 1 to 1.5 %, so FTRIM is searched again after QTRIM changes.
      - reading of the cells and README against ``tune`` and the operating point
+   * - W1
+     - Circuit faults stop being caught once the core is drawn, because the rows simulate the
+       netlist extracted from the unchanged layout.
+     - high
+     - ``layout/talc_core.tcl`` takes every size from the cells' netlists, and the planted
+       ``swapped_bootstrap`` fault has ``build = "make layout"``, so the core is redrawn from the
+       patched netlists.
+     - the faults check of ``signoff/talc.toml`` (linearity row)
+   * - W2
+     - Probes below the core's own nets break on the flat extracted core.
+     - high
+     - The read-out bench takes its gate probes through ``bench.core_net``, which gives the flat
+       name (``xtalc.xcore.xs1_g1p``) when the netlist holds no ``rmc_stage1`` and the
+       hierarchical one otherwise.
+     - ``readout`` at five corners (``cross1_mv``, ``gate1_mv``, ``gate2_mv``); unit tests of
+       ``core_net`` on both kinds of netlist and a missing one
+   * - W3
+     - The model's block values cannot come from device names on the extracted core.
+     - high
+     - Not built yet: it belongs to the model, listed in ``signoff/pending`` as ``model``.
+     - none yet
+   * - W4
+     - The pending row of ``model_gain`` would outlive the model.
+     - medium
+     - Not built yet: the model's landing removes ``talc:spec:model_gain`` with ``model``.
+     - none yet
+   * - W5
+     - A core-alone row cannot use ideal bias.
+     - medium
+     - ``signoff/core.toml`` lists only talc_core, and its ``core`` bench includes the schematics
+       of talc_bias and talc_demod itself.
+     - ``core_gain`` at tt, ss_hot and ff_cold: 22.7, 20.8 and 24.7 dB

@@ -181,3 +181,37 @@ stage 2's lag of about 30° at the carrier had turned that lead into a gain that
 compression. The adopted point keeps the topology, raises the Cd share to 0.075 and damps the
 stage with a 0.4 pF Cf, which matches the old phase at the peak (-30.6° against -30.5°). Noise
 at ss_hot is 53.0 nV/√Hz.
+
+Gain and Q lost on the drawn core
+---------------------------------
+
+The first drawn core, extracted and put back into the whole circuit, gave 19.96 dB of gain and a
+loaded Q of 2.74 at tt (23.14 dB and 3.16 on the schematic), and 18.15 dB at ss_hot, where the
+best code fell from 3 to 1. To find the cause we ran the core bench on copies of the extracted
+netlist with groups of its capacitors removed (tt):
+
+- with no extracted capacitance at all the core gave 22.83 dB and a Q of 3.12, so the drawn
+  devices themselves cost little;
+- the coupling from each stage's output to its own gate (53 fF on stage 1, against 25 fF of
+  drawn Cf and about 75 fF of overlap, and 38 to 57 fF on stage 2's 0.4 pF) cost 0.95 dB;
+- the fringe between each MIM's plates cost 1.36 dB. It is not the same share of every MIM
+  (4.5 % of a single unit, up to 9.5 % of a trim array), so it moves the stages' capacitor
+  ratios as well as their centre frequency.
+
+Attempt 1, layout only. The channels and trunks were ordered so that each stage's gates and
+outputs lie apart with VSS and VDD between them, and the inverters' drain tracks were moved
+away from their gate tracks. Stage 1's output-to-gate coupling fell from 53 to 36 fF and the
+gain at tt rose to 20.68 dB. Most of what remains is between the gate poly and the drain
+contacts of the input devices (24 fF in the stage-1 inverter alone).
+
+Attempt 2, the schematic re-centred on the extraction. The gate, output and Cd MIMs are drawn
+under their targets by the capacitance that the drawn core adds on those nodes, so the best codes
+and the capacitor ratios return to the schematic's. Stage 1's Cf became the smallest MIM and
+stage 2's was reduced by its 32 fF of coupling. A stronger cross-coupled divider (0.14 in stage 1)
+brought the Q back, with 21.06 dB at ss_hot, but the stage-1 cross gates then swung 59.4 mV at
+ss_cold against the project row's 50 mV, and linearity reached 1.35 % FS.
+
+Attempt 3, adopted. The divider went back to 0.12 and the QTRIM segments are 1.5 times wider,
+so the Q comes from the pair's width and not from its gate swing. On the extracted core the gain
+is 20.85 dB at ss_hot, the cross gates swing at most 38 mV and linearity is 1.55 % FS at ss_cold
+(limit 2 %), above the plan's 1 % budget.

@@ -16,7 +16,7 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
 
 ## Design
 
-Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.107 capacitive divider (0.096 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
+Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.12 capacitive divider (0.10 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
 
 The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a five-transistor OTA, which sets VCN. Each feedback resistor is split into series segments (two in stage 1, four in stage 2), with about 0.15 V of overdrive at tt and 0.10 V at ss_cold. Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The feedback devices and the replica sit in isolated p-wells (deep n-well) tied to the common mode, so their threshold carries no body effect at DC and VCN keeps at least 150 mV of headroom at the hot corners. The replica drop then matches the reference drop within −1.2 to +0.9 % over the corners. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
 
@@ -34,33 +34,62 @@ The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_hig
 
 ## Results
 
-All figures are from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout), from one run of `signoff run signoff/talc.toml` on 2026-12-23. CI prints every row with its worst corner on every landing.
+All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias and talc_demod (junction areas and estimated wire loads). They come from one run of `signoff run signoff/talc.toml` on 2026-12-23. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 508 | 510 | 421 | 645 | 504 | ≥ 200 |
-| Linearity (% FS) | 0.56 | 0.90 | 0.77 | 0.89 | 0.54 | ≤ 2 |
-| Gain, sense nodes to stage 2 (dB) | 23.1 | 22.8 | 21.2 | 24.9 | 22.0 | ≥ 20 |
-| Best FTRIM code | 8 | 5 | 3 | 14 | 9 | |
-| Centre frequency error, best code (%) | −1.93 | 0.44 | −0.46 | −0.43 | 1.32 | ±4 |
-| Loaded Q, QTRIM 4 | 3.16 | 3.18 | 3.04 | 3.30 | 3.03 | 2.5 to 6 |
-| Loaded Q, QTRIM 7 | 3.89 | 4.06 | 3.83 | 4.06 | 3.63 | ≥ 1.15 × QTRIM 4 (project) |
-| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.009 | 0.000 | ≤ 0.5 |
-| Noise at the sense nodes (nV/√Hz) | 44.1 | | 53.0 | | | ≤ 60 |
+| Span, +200 fF less −200 fF (mV) | 481 | 472 | 385 | 595 | 455 | ≥ 200 |
+| Linearity (% FS) | 0.98 | 1.55 | 1.04 | 1.12 | 0.30 | ≤ 2 |
+| Gain, sense nodes to stage 2 (dB) | 22.7 | 22.7 | 20.8 | 24.7 | 21.7 | ≥ 20 |
+| Best FTRIM code | 7 | 5 | 3 | 13 | 9 | |
+| Centre frequency error, best code (%) | 0.34 | −0.63 | −0.39 | −0.41 | −0.92 | ±4 |
+| Loaded Q, QTRIM 4 | 3.24 | 3.39 | 3.22 | 3.35 | 3.07 | 2.5 to 6 |
+| Loaded Q, QTRIM 7 | 4.01 | 4.45 | 4.18 | 4.07 | 3.64 | ≥ 1.15 × QTRIM 4 (project) |
+| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.007 | 0.002 | ≤ 0.5 |
+| Noise at the sense nodes (nV/√Hz) | 42.5 | | 53.8 | | | ≤ 60 |
 | Supply power with the reference current (µW) | 73.4 | | | | | ≤ 90 |
 | Servo phase margin (°) | 132 | 110 | 128 | 136 | 112 | ≥ 45 |
 | Servo replica error (%) | −0.47 | 0.58 | 0.69 | 0.85 | −1.20 | ±2 (project) |
-| Start-up settling (µs) | 99.9 | 96.5 | 136.7 | 75.6 | 132.1 | ≤ 200 |
+| Start-up settling (µs) | 105.9 | 101.9 | 144.9 | 81.3 | 142.1 | ≤ 200 |
+| Stage-1 cross-coupled gate swing at +200 fF (mV) | 33.2 | 38.1 | 36.6 | 31.1 | 30.0 | ≤ 50 (project) |
 
 The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
-Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.8 to +2.2 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 8 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 0.99 mV (3σ, limit 5 mV) and the CMRR 35.8 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 5.07 mV and 31.8 dB (`runs/mismatch.txt`). The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
-A planted fault, the two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`), must make the linearity row fail, and the sign-off run checks that it does (1.3 to 10 % FS).
+Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.15 mV (3σ, limit 5 mV) and the CMRR 37.9 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
-`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (schematic, from the run of 2026-12-23). Every locked row holds there. The lowest figures are 21.5 dB of gain (ss −40 °C with low passives, and ff 105 °C at 1.62 V), a Q of 2.99 and −2.8 % of centre-frequency error (ff 105 °C with high passives), and 55.2 nV/√Hz of noise (ff 105 °C at 1.62 V). The project row on the servo's replica error is missed at ff 105 °C and 1.62 V (+3.3 %), where VCN has only 151 mV of headroom, and stands in `signoff/pending`.
+## Layout
 
-The trim spans 1.96 to 1.98 times in frequency with steps of 6.6 to 6.9 %. The five corners sit between codes 2.9 (ss_hot) and 13.9 (ff_cold) before rounding, which leaves about 2.9 codes, or 20 %, for the layout's capacitance to lower every centre frequency.
+![The drawn core](doc/talc_core.png)
+
+The core is drawn by one Magic script, `layout/talc_core.tcl`, which `make layout` runs in batch mode to write `build/layout/talc_core.gds`. Every device comes from the kit's generators and every size from the netlists in `cells/`, so a changed schematic redraws the core. Each repeated piece is one procedure, drawn once in a cell of its own: a MIM as an array of equal units of at most 30 µm, a trim row of four weights with their switches, a resistor snake, the feedback devices in their deep n-well, the inverters over their tail, and a QTRIM segment. The pieces sit in eight rows, the P side left of the centre line and the N side mirrored to the right. Every pin rises on metal 3 to its net's metal-2 track above its row, and nets that leave a row run on metal-3 trunks at the core's sides. Tracks and trunks keep each stage's gates and outputs apart, with VSS and VDD between them.
+
+| Item | Figure |
+|---|---|
+| Size | 685 × 773 µm (0.53 mm²) |
+| DRC | clean, in the kit's KLayout deck and in Magic's rules |
+| LVS | matched |
+| Core gain on its own configuration (`signoff/core.toml`), tt, ss_hot, ff_cold | 22.7, 20.8, 24.7 dB |
+
+The core is twice the plan's 0.25 mm² budget. Each row is as tall as its tallest piece, which is a 100 µm resistor snake in four of the eight rows, and each trim is one row of its four weights. The PNG is drawn from the GDS by `layout/plot.py` (`make plot`) and shows the MIMs, the poly resistors, diffusion and the metals.
+
+Extraction adds this capacitance on the stages' main nodes (P side; the N side is within 15 %):
+
+| Node | Total (fF) | To VSS (fF) | To its own stage's output (fF) |
+|---|---|---|---|
+| Stage-1 gate | 1920 | 644 | 36 |
+| Stage-1 output | 1097 | 367 | |
+| Stage-2 gate | 1654 | 729 | 32 |
+| Stage-2 output (AOUTP) | 698 | 204 | |
+
+The totals include the fringe between each MIM's plates, about 4.5 % of a single unit and up to 9.5 % of a trim array.
+
+Two planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`.
+
+`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, from the run of 2026-12-23). Every locked row holds there. The lowest figures are 20.9 dB of gain, a Q of 3.00 and 54.0 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −1.0 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.8 to +2.6 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The project row on the servo's replica error is missed at ff 105 °C and 1.62 V (+3.3 %), where VCN has only 151 mV of headroom, and stands in `signoff/pending`.
+
+On the schematic the trim spans 1.96 to 1.98 times in frequency with steps of 6.6 to 6.9 %. On the extracted core the five corners land on codes 3 (ss_hot) to 13 (ff_cold), because the drawn MIMs of the gate and output nodes leave room for the capacitance that the layout adds. The span was not measured again on the extracted core.
 
 ## Use
 
@@ -69,9 +98,9 @@ make readout     # the transfer curve at tt, as a table
 make check       # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-Both targets first install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
+Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
 
 ## Layout of the repository
 
@@ -79,7 +108,8 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` and the sign-off too
 |---|---|
 | `cells/` | the subcircuits |
 | `benches/` | plain ngspice decks and the shared fixture with the sensor model |
-| `talc/` | measurement code, the command benches `tune`, `readout`, `offset` and `cmrr`, and the post scripts of the `ring` and `startup` benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `talc/` | measurement code, the command benches `tune`, `readout`, `offset`, `cmrr` and `core`, and the post scripts of the `ring` and `startup` benches |
+| `layout/` | the Magic script that draws the core, and the plot of its GDS |
+| `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the design review table, the design failures and the layout plot |
