@@ -106,6 +106,16 @@ def search(responses, target=CARRIER_HZ):
     return code, error_pct, centres
 
 
+def tuned(folder, vdd, beside=()):
+    """Best FTRIM code with its centre-frequency error, f0, loaded Q and sense-node gain at f0."""
+    responses = sweep_codes(folder, vdd, beside=beside)
+    code, error_pct, _ = search(responses)
+    freq, carrier_response, sense_response = responses[code]
+    f0, q = measure.centre_and_q(freq, carrier_response)
+    gain = np.interp(f0, freq, carrier_response / sense_response)
+    return code, error_pct, f0, q, gain
+
+
 def result(log, label):
     """The number that a deck echoed after label, once; anything else is an error."""
     found = re.findall(rf"^{label} (\S+)$", log, re.MULTILINE)

@@ -1,17 +1,12 @@
 import numpy as np
 
-from talc import bench, measure
+from talc import bench
 
 
 def core(folder):
     """Sense-node to stage-2 gain at the best code, with the schematic bias and demodulator beside
     the drawn core."""
-    vdd = bench.supply()
-    responses = bench.sweep_codes(folder, vdd, beside=("talc_bias", "talc_demod"))
-    code, error_pct, _ = bench.search(responses)
-    freq, carrier_response, sense_response = responses[code]
-    f0, q = measure.centre_and_q(freq, carrier_response)
-    gain = np.interp(f0, freq, carrier_response / sense_response)
+    code, error_pct, _, q, gain = bench.tuned(folder, bench.supply(), beside=("talc_bias", "talc_demod"))
 
     bench.emit("best_code", code)
     bench.emit("f0_error_pct", error_pct)

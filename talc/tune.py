@@ -32,11 +32,7 @@ wrdata sense_gain.txt hs"""
 
 def tune(folder):
     vdd = bench.supply()
-    responses = bench.sweep_codes(folder, vdd)
-    code, error_pct, _ = bench.search(responses)
-    freq, carrier_response, sense_response = responses[code]
-    f0, q = measure.centre_and_q(freq, carrier_response)
-    gain = np.interp(f0, freq, carrier_response / sense_response)
+    code, error_pct, f0, q, gain = bench.tuned(folder, vdd)
     highest = bench.sweep_codes(folder, vdd, qtrim=bench.QTRIM_HIGHEST, codes=[code], name="highest_q")
     freq, carrier_response, _ = highest[code]
     _, q_highest = measure.centre_and_q(freq, carrier_response)
