@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from talc import measure, spice
+from talc import measure, model, spice
 
 CARRIER_HZ = 500e3
 PERIOD = 1 / CARRIER_HZ
@@ -139,6 +139,6 @@ def main(job):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         job(folder)
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError) as error:
         print(f"{job.__name__} failed: {error}", file=sys.stderr)
         sys.exit(1)

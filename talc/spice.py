@@ -38,8 +38,9 @@ def run(deck, folder, name, minutes=20):
     return log
 
 
-def read_table(path, columns):
-    """Numbers written by wrdata with one scale column: scale first, then each vector."""
+def read_table(path, columns, least=2):
+    """Numbers written by wrdata with one scale column: scale first, then each vector; at least
+    least rows."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path.name} was not written")
@@ -55,8 +56,8 @@ def read_table(path, columns):
         if len(values) != columns:
             raise SimulationError(f"{path.name}, line {number}: {len(values)} columns, expected {columns}")
         rows.append(values)
-    if len(rows) < 2:
-        raise SimulationError(f"{path.name} holds no data")
+    if len(rows) < least:
+        raise SimulationError(f"{path.name} holds {len(rows)} rows, expected {least} or more")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path.name} holds a value that is not finite")
