@@ -5,7 +5,7 @@ CONFIG := signoff/talc.toml
 BENCH ?= readout
 CORNER ?= tt
 
-.PHONY: setup layout plot readout check test signoff sim crossings mismatch clean
+.PHONY: setup layout plot readout check test signoff sim crossings mismatch records datasheet clean
 
 # A system Python may refuse pip installs (PEP 668), so every Python step runs in a virtual
 # environment under build/, the command benches included.
@@ -65,6 +65,18 @@ mismatch: setup layout
 	  echo "exit codes: tune $$first, offset and cmrr $$second"; } > runs/mismatch.txt 2>&1
 	@cat runs/mismatch.txt
 	@! grep -q "exit codes: .*[1-9]" runs/mismatch.txt
+
+# the model's records over the corners and temperature, outside CI; its parameters come from the
+# model bench's block runs
+records: setup layout
+	mkdir -p build
+	signoff sim runs/records.toml model --corner $$($(PYTHON) -m talc.records corners) --out build/records \
+	  > build/records.log 2>&1 || { tail -20 build/records.log; exit 1; }
+	$(PYTHON) -m talc.records build/records/spec/model runs
+
+# reads the last make signoff and make records
+datasheet: setup
+	$(PYTHON) -m talc.datasheet
 
 clean:
 	rm -rf build

@@ -82,8 +82,9 @@ W1 to W5 are from the extracted core.
      - Each stage's input is a lossy load at 500 kHz that stage 1's Q and the model must include.
      - medium
      - Every tune and readout run simulates the whole circuit, so stage 1's Q is set with stage 2
-       and the demodulator attached. The model is not built yet and is listed.
-     - ``q_loaded``; ``model_gain`` when the model lands
+       and the demodulator attached. The model loads stage 1 with stage 2's input admittance and
+       stage 2 with the demodulator's, both at 500 kHz.
+     - ``q_loaded``; ``model_gain`` at five corners (+0.10 to +0.13 dB)
    * - R10
      - A 4-bit binary trim cannot give 2.0x with steps of 6 % or less.
      - medium
@@ -103,9 +104,9 @@ W1 to W5 are from the extracted core.
    * - C2
      - ``model_gain`` has no lower limit, so a model that reads low passes.
      - medium
-     - The model is not built yet. Its pending entry carries the rule: ``gain_error_db`` is model
-       gain less transistor gain, and the locked row now holds it to −1 to +1 dB.
-     - ``model`` on the pending list
+     - ``gain_error_db`` is model gain less transistor gain, and the locked row holds it to −1 to
+       +1 dB.
+     - ``model_gain`` at five corners
    * - C3
      - The start-up row compares the circuit with its own final state, so a stuck bias passes.
      - high
@@ -227,13 +228,16 @@ Review of the first circuit
    * - W3
      - The model's block values cannot come from device names on the extracted core.
      - high
-     - Not built yet: it belongs to the model, listed in ``signoff/pending`` as ``model``.
-     - none yet
+     - The model bench takes its values from AC measurements at the flat core's named nets: a
+       port matrix at 500 kHz, each port held or driven through 1 F (``doc/model.rst``).
+     - ``model_gain`` at five corners; unit tests that read a known lumped stage back from its
+       port matrix
    * - W4
      - The pending row of ``model_gain`` would outlive the model.
      - medium
-     - Not built yet: the model's landing removes ``talc:spec:model_gain`` with ``model``.
-     - none yet
+     - ``talc:spec:model_gain``, ``model`` and ``fault_circuit_model`` are gone from
+       ``signoff/pending``.
+     - ``signoff run`` fails on a pending row under which nothing fails
    * - W5
      - A core-alone row cannot use ideal bias.
      - medium

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first circuit, with its cause and what we did.
+Each entry is a failure met while building the circuit, its layout or its model, with its cause and
+what we did.
 Runs are at tt on the schematic unless a corner is named.
 
 Stage 1 far below its centre frequency and gain
@@ -215,3 +216,13 @@ Attempt 3, adopted. The divider went back to 0.12 and the QTRIM segments are 1.5
 so the Q comes from the pair's width and not from its gate swing. On the extracted core the gain
 is 20.85 dB at ss_hot, the cross gates swing at most 38 mV and linearity is 1.55 % FS at ss_cold
 (limit 2 %), above the plan's 1 % budget.
+
+Model Q at the highest Q code
+-----------------------------
+
+The first model scaled stage 1's gn with the QTRIM code, from the port values at code 4, and gave
+a loaded Q of 5.41 at code 7 and tt against the transistors' 4.01. The tail fixes each side's
+current, so wider cross-coupled segments take it from the inverter's PMOS: the port runs show gn
+rising by 1.34 times from code 4 to code 7, not by 1.75, and gm and gf falling by 5 and 7 %. The
+model now takes stage 1's values at code 7 from a port run of their own and gives 4.09.
+

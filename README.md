@@ -57,7 +57,11 @@ The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.6 µW 
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
-Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.15 mV (3σ, limit 5 mV) and the CMRR 37.9 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). The model row is not built yet. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.15 mV (3σ, limit 5 mV) and the CMRR 37.9 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+
+### Model
+
+A Python model of the chain (`talc/model.py`) carries the Rm-C reference's biquad for each stage, loaded by the next block's input admittance, with the sense node as its source. Its parameters come from port runs at the extracted core's named nets in the `model` bench at each corner, which also simulates the transistors' gain in the same run (`doc/model.rst`). The row `model_gain` holds the model's gain at its own f0 within 1 dB of the transistors': it reads +0.10 to +0.13 dB over the five corners (`make records`, 2026-12-23), with the same best code at every corner and f0 within 0.1 kHz. The model carries the records that are too long for CI (`make records`): the transfer curve, the best code and the drift of f0 and gain over temperature, and resolution against the demodulator's bandwidth, all in `runs/`. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is generated from the model, the records and the sign-off run's figures, and marks each figure's source.
 
 ## Layout
 
@@ -85,7 +89,7 @@ Extraction adds this capacitance on the stages' main nodes (P side; the N side i
 
 The totals include the fringe between each MIM's plates, about 4.5 % of a single unit and up to 9.5 % of a trim array.
 
-Two planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`.
+Three planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`. The bias's reference diode drawn two tail units wide (`tests/faults/wide_reference_diode.patch`) halves every bias current and must make the gain row fail; it moves the model's figures with it, and in a model run under this fault (2026-12-23) the gain fell to 11.1 to 13.9 dB, stage 1's gm from 529 to 278 µS at tt, and the model still followed the transistors within 0.07 dB.
 
 `make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, from the run of 2026-12-23). Every locked row holds there. The lowest figures are 20.9 dB of gain, a Q of 3.00 and 54.0 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −1.0 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.8 to +2.6 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The project row on the servo's replica error is missed at ff 105 °C and 1.62 V (+3.3 %), where VCN has only 151 mV of headroom, and stands in `signoff/pending`.
 
@@ -98,7 +102,7 @@ make readout     # the transfer curve at tt, as a table
 make check       # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
+Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`, `make records` the model's records, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make records`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
 
 The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
 
@@ -108,8 +112,9 @@ The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-
 |---|---|
 | `cells/` | the subcircuits |
 | `benches/` | plain ngspice decks and the shared fixture with the sensor model |
-| `talc/` | measurement code, the command benches `tune`, `readout`, `offset`, `cmrr` and `core`, and the post scripts of the `ring` and `startup` benches |
+| `talc/` | measurement code, the model, the command benches `tune`, `readout`, `offset`, `cmrr`, `core` and `model` (`agreement.py`), the post scripts of the `ring` and `startup` benches, and the generators of the records and the datasheet |
 | `layout/` | the Magic script that draws the core, and the plot of its GDS |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failures and the layout plot |
+| `doc/` | the generated datasheet with its plots, the model's notes, the design review table, the design failures and the layout plot |
+| `runs/` | records of runs too long for CI, with the configurations that made them |
