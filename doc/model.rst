@@ -124,5 +124,5 @@ The model still leaves out:
 - Large-signal behaviour. The model's transfer is straight within 0.005 % FS, where the
   transistors' read-out gives 0.3 to 1.55 % FS.
 - The carrier's harmonics, in the demodulated output and in the noise folded to baseband.
-- Offset from device mismatch and from the demodulator's switches. The model gives 1.43 mV (3σ) at
+- Offset from device mismatch and from the demodulator's switches. The model gives 1.48 mV (3σ) at
   tt from the baseline MIMs alone, against 3.15 mV from the transistors' 20 samples.

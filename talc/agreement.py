@@ -58,10 +58,6 @@ def cross_forcing(value):
     return "\n".join(f"alter CCROSS{index}{side} {value}" for index in (1, 2) for side in "pn")
 
 
-def set_qtrim(qtrim, vdd):
-    return "\n".join(f"alter @VQ{2 - k}[dc] = {vdd * b}" for k, b in enumerate(bench.bits(qtrim, 3)))
-
-
 def port_runs(folder, vdd, code):
     """Port admittance matrices at 500 kHz: at the given code, at the trim's two ends, at the
     highest Q code, and at the given code with the cross-coupled gates held, which takes the
@@ -70,9 +66,9 @@ def port_runs(folder, vdd, code):
     settings += [(f"end{end}", end, bench.QTRIM_NOMINAL) for end in TRIM_ENDS]
     steps = ["set wr_singlescale", "alter @VCAR[acmag] = 0", "alter @VCARB[acmag] = 0"]
     for label, ftrim, qtrim in settings:
-        steps += [bench.set_ftrim(ftrim, vdd), set_qtrim(qtrim, vdd)]
+        steps += [bench.set_ftrim(ftrim, vdd), bench.set_qtrim(qtrim, vdd)]
         steps += [column(f"ports_{label}_{port}", driven) for driven, port in enumerate(PORTS)]
-    steps += [bench.set_ftrim(code, vdd), set_qtrim(bench.QTRIM_NOMINAL, vdd), cross_forcing(FORCING_F)]
+    steps += [bench.set_ftrim(code, vdd), bench.set_qtrim(bench.QTRIM_NOMINAL, vdd), cross_forcing(FORCING_F)]
     steps += [column(f"ports_held_{PORTS[driven]}", driven) for driven in (OUTPUT1, OUTPUT2)]
     text = bench.deck("model ports", bench.circuit(0.0, 0, bench.QTRIM_NOMINAL, "ac") + forcing(), "\n".join(steps))
     spice.run(text, folder, "ports")
@@ -132,10 +128,11 @@ def parameters(matrices, held, demodulator, code):
     matrix = matrices["code"]
     first = stage_values(matrix, SENSE, GATE1, OUTPUT1)
     second = stage_values(matrix, OUTPUT1, GATE2, OUTPUT2, load)
-    first["gd"] = (held[OUTPUT1].sum()).real
-    second["gd"] = (held[OUTPUT2].sum() - load).real
-    for stage in (first, second):
-        stage["gn"] = stage["gd"] - stage.pop("gt")
+    highest = stage_values(matrices["highest"], SENSE, GATE1, OUTPUT1)
+    gd1 = held[OUTPUT1].sum().real
+    for stage, gd in ((first, gd1), (highest, gd1), (second, (held[OUTPUT2].sum() - load).real)):
+        stage["gd"] = gd
+        stage["gn"] = gd - stage.pop("gt")
     ends = {end: (stage_values(matrices[f"end{end}"], SENSE, GATE1, OUTPUT1),
                   stage_values(matrices[f"end{end}"], OUTPUT1, GATE2, OUTPUT2, load)) for end in TRIM_ENDS}
     low, high = TRIM_ENDS
@@ -143,9 +140,6 @@ def parameters(matrices, held, demodulator, code):
     for which in (1, 2):
         for node in ("cd", "cg", "co"):
             trim[f"{node}{which}"] = (ends[high][which - 1][node] - ends[low][which - 1][node]) / (high - low)
-    highest = stage_values(matrices["highest"], SENSE, GATE1, OUTPUT1)
-    highest["gd"] = first["gd"]
-    highest["gn"] = highest["gd"] - highest.pop("gt")
     sense = matrix[:, SENSE].sum()
     return {"code": code, "first_highest": highest,
             "sense": {"conductance": sense.real, "capacitance": sense.imag / OMEGA},

@@ -36,6 +36,10 @@ def set_ftrim(ftrim, vdd):
     return "\n".join(f"alter @VF{3 - k}[dc] = {vdd * b}" for k, b in enumerate(bits(ftrim, 4)))
 
 
+def set_qtrim(qtrim, vdd):
+    return "\n".join(f"alter @VQ{2 - k}[dc] = {vdd * b}" for k, b in enumerate(bits(qtrim, 3)))
+
+
 def carrier(kind):
     """Carrier and its complement, as AC drive or a running square wave."""
     if kind == "ac":

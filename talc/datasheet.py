@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from talc import measure, model, records  # noqa: E402
+from talc import agreement, measure, model, records  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = {"talc": ("signoff/talc.limits.toml", "signoff/talc.toml"), "core": ("signoff/core.toml",)}
@@ -143,15 +143,14 @@ def agreement_table(tables):
              "| Gain (dB), model / transistors | Difference (dB) |",
              "|---|---|---|---|---|---|"]
     for corner in records.CORNERS:
-        table = tables[corner]
-        chain = model.chain_at(table)
-        f0, q = chain.centre_and_q()
-        gain = 20 * math.log10(abs(chain.gain(f0)))
-        code, _ = model.best_code(table)
-        transistors = table["transistors"]
+        found = agreement.figures(tables[corner])
+        gain = found["model_gain_db"]
+        transistors = tables[corner]["transistors"]
         measured = 20 * math.log10(transistors["gain"])
-        lines.append(f"| {corner} | {code} / {transistors['best_code']} | {f0 / 1e3:.1f} / {transistors['f0'] / 1e3:.1f} "
-                     f"| {q:.2f} / {transistors['q']:.2f} | {gain:.2f} / {measured:.2f} | {gain - measured:+.2f} |")
+        lines.append(f"| {corner} | {found['model_best_code']} / {transistors['best_code']} "
+                     f"| {found['model_f0_khz']:.1f} / {transistors['f0'] / 1e3:.1f} "
+                     f"| {found['model_q']:.2f} / {transistors['q']:.2f} | {gain:.2f} / {measured:.2f} "
+                     f"| {gain - measured:+.2f} |")
     return "\n".join(lines)
 
 
@@ -166,8 +165,7 @@ def stage_table(tables):
     return "\n".join(lines)
 
 
-def transfer_table(tables, found):
-    _, outputs = records.transfer(tables)
+def transfer_table(outputs, found):
     points = records.TRANSFER_FF * 1e-15
     lines = ["| Corner | Span (mV), model / transistors | Linearity (% FS), model / transistors |", "|---|---|---|"]
     excess = []
@@ -184,8 +182,7 @@ def transfer_table(tables, found):
     return "\n".join(lines)
 
 
-def resolution_text(tables):
-    _, found = records.resolution(tables)
+def resolution_text(tables, found):
     floors = {corner: records.noise_floor(tables[corner]) for corner in records.NOISE_CORNERS}
     lines = [f"The amplifier's noise, referred to the sense nodes by the model's gain, is "
              + " and ".join(f"{floors[c][1] * 1e9:.1f} nV/rtHz at {c}" for c in records.NOISE_CORNERS)
@@ -201,9 +198,7 @@ def resolution_text(tables):
     return "\n".join(lines)
 
 
-def drift_text(tables):
-    _, rows_found = records.drift(tables)
-    _, codes = records.trim_temperature(tables)
+def drift_text(tables, rows_found, codes):
     code = int(tables["tt"]["transistors"]["best_code"])
     lines = [f"Typical process at 1.8 V, FTRIM held at {code} and QTRIM at 4, from the model. The best code "
              "is the model's search by its trim law beside the transistors' tune search of the same runs.",
@@ -242,8 +237,7 @@ def plot_response(tables):
            "Model, best trim code, dC = 100 fF", "response.png")
 
 
-def plot_transfer(tables):
-    _, outputs = records.transfer(tables)
+def plot_transfer(outputs):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     for corner in records.CORNERS:
         axes.plot(records.TRANSFER_FF, outputs[corner] * 1e3, label=corner)
@@ -251,8 +245,7 @@ def plot_transfer(tables):
            "transfer.png")
 
 
-def plot_resolution(tables):
-    _, found = records.resolution(tables)
+def plot_resolution(found):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     bandwidth = [row[0] for row in found]
     for index, corner in enumerate(records.NOISE_CORNERS):
@@ -262,9 +255,7 @@ def plot_resolution(tables):
            "Model with .noise densities", "resolution.png")
 
 
-def plot_temperature(tables):
-    _, rows_found = records.drift(tables)
-    _, codes = records.trim_temperature(tables)
+def plot_temperature(rows_found, codes):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(PLOT_SIZE[0], PLOT_SIZE[1] * 1.4), sharex=True)
     upper.plot([row[0] for row in rows_found], [row[1] / 1e3 for row in rows_found], marker="o")
     upper.set_ylabel("f0 at fixed code (kHz)")
@@ -286,8 +277,14 @@ def document():
     dates = {}
     for configuration in CONFIGURATIONS:
         found[configuration], dates[configuration] = values(configuration)
-    for job in (plot_response, plot_transfer, plot_resolution, plot_temperature):
-        job(tables)
+    _, outputs = records.transfer(tables)
+    _, resolutions = records.resolution(tables)
+    _, drifts = records.drift(tables)
+    _, codes = records.trim_temperature(tables)
+    plot_response(tables)
+    plot_transfer(outputs)
+    plot_resolution(resolutions)
+    plot_temperature(drifts, codes)
     tt = model.chain_at(tables["tt"])
     slope = model.slope(tt) * 1e-15 * 1e3
     made = re.search(r"on (\d{4}-\d{2}-\d{2})", generated)
@@ -349,19 +346,19 @@ Stage values at tt, half circuit, best trim code:
 
 ## Transfer
 
-{transfer_table(tables, found['talc'])}
+{transfer_table(outputs, found['talc'])}
 
 ![Transfer](transfer.png)
 
 ## Resolution
 
-{resolution_text(tables)}
+{resolution_text(tables, resolutions)}
 
 ![Resolution against bandwidth](resolution.png)
 
 ## Temperature
 
-{drift_text(tables)}
+{drift_text(tables, drifts, codes)}
 
 ![Centre frequency and best code against temperature](temperature.png)
 

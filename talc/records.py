@@ -23,7 +23,7 @@ def corners():
 def collect(folder):
     """Every corner's parameter table from the block runs; a missing one is an error."""
     tables = {}
-    for corner in dict.fromkeys(CORNERS + tuple(TEMPERATURES)):
+    for corner in corners().split(","):
         path = Path(folder) / corner / "model.json"
         if not path.is_file():
             raise model.ModelError(f"{path} is missing: run the block runs first")
