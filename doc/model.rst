@@ -100,7 +100,8 @@ What the lumped stage leaves out
 --------------------------------
 
 A first hand check in the plan used the named capacitors of each stage and landed stage 2's gain
-2.6 dB high. The port runs show where. At tt and code 7, stage 2's Co is 2.90 pF without the
+2.6 dB high. The port runs show where. In the model bench's run at tt (``make records``, 2026-12-23,
+extracted core) at code 7, stage 2's Co is 2.90 pF without the
 demodulator, against 0.43 pF of named MIMs (the output MIM and its trim). The bootstrap dividers of
 the four feedback segments add 1.28 pF (each CX in series with its CY), the cross-coupled gate
 divider 0.14 pF, and the extracted wiring and the wire load 0.22 pF. We did not split the remaining
@@ -119,10 +120,11 @@ The model still leaves out:
   sensor's 2 pF rest value, so the sense nodes carry a common-mode carrier about 1.5 times the
   100 fF signal in the tune bench, and the extracted core's two sides differ by up to 15 % in their
   couplings. Part of that common mode reaches the transistors' differential output, and it is most
-  of the +0.1 dB. The transistors' gain at 500 kHz is 22.73 dB with 100 fF and 23.69 dB with 1 fF,
-  while the port matrix solved alone gives 22.84 dB.
+  of the +0.1 dB. In a hand AC run of the tune bench's circuit at tt on the extracted core
+  (2026-12-23), the transistors' gain at 500 kHz is 22.73 dB with 100 fF and 23.69 dB with 1 fF,
+  while the same run's port matrix solved alone gives 22.84 dB.
 - Large-signal behaviour. The model's transfer is straight within 0.005 % FS, where the
   transistors' read-out gives 0.3 to 1.55 % FS.
 - The carrier's harmonics, in the demodulated output and in the noise folded to baseband.
 - Offset from device mismatch and from the demodulator's switches. The model gives 1.48 mV (3σ) at
-  tt from the baseline MIMs alone, against 3.15 mV from the transistors' 20 samples.
+  tt (``make records``, 2026-12-23) from the baseline MIMs alone, against 3.15 mV from the transistors' 20 samples.
