@@ -8,12 +8,14 @@ talc_demod rectified output, supply current and input admittance
 V0 VDD0 0 {vdd}
 V100 VDD100 0 {vdd}
 V200 VDD200 0 {vdd}
+VFAST VDDFAST 0 {vdd}
 
 * CARRIER
 VCAR CARRIER 0 pulse(0 1.8 0 20n 20n 980n 2u)
 RCAR0 CARRIER CAR0 1k
 RCAR100 CARRIER CAR100 1k
 RCAR200 CARRIER CAR200 1k
+RCARFAST CARRIER CARFAST 1k
 
 * INPUTS
 * The sine is delayed by half an edge so that its peak sits at the middle of the carrier's high half.
@@ -23,26 +25,33 @@ VINP100 SOURCEP100 0 sin({vcm} 0.1 500k 10n)
 VINN100 SOURCEN100 0 sin({vcm} -0.1 500k 10n)
 VINP200 SOURCEP200 0 dc {vcm} ac 1 sin({vcm} 0.2 500k 10n)
 VINN200 SOURCEN200 0 sin({vcm} -0.2 500k 10n)
+VINPFAST SOURCEPFAST 0 sin({vcm} 0.2 500k 10n)
+VINNFAST SOURCENFAST 0 sin({vcm} -0.2 500k 10n)
 RINP0 SOURCEP0 INP0 100k
 RINN0 SOURCEN0 INN0 100k
 RINP100 SOURCEP100 INP100 100k
 RINN100 SOURCEN100 INN100 100k
 RINP200 SOURCEP200 INP200 100k
 RINN200 SOURCEN200 INN200 100k
+RINPFAST SOURCEPFAST INPFAST 100k
+RINNFAST SOURCENFAST INNFAST 100k
 
 * DEMODULATORS AND LOADS
-Xdemod0 VDD0 0 CAR0 INP0 INN0 OUTP0 OUTN0 talc_demod
-Xdemod100 VDD100 0 CAR100 INP100 INN100 OUTP100 OUTN100 talc_demod
-Xdemod200 VDD200 0 CAR200 INP200 INN200 OUTP200 OUTN200 talc_demod
+Xdemod0 VDD0 0 CAR0 0 INP0 INN0 OUTP0 OUTN0 CK0 talc_demod
+Xdemod100 VDD100 0 CAR100 0 INP100 INN100 OUTP100 OUTN100 CK100 talc_demod
+Xdemod200 VDD200 0 CAR200 0 INP200 INN200 OUTP200 OUTN200 CK200 talc_demod
+XdemodFAST VDDFAST 0 CARFAST VDDFAST INPFAST INNFAST OUTPFAST OUTNFAST CKFAST talc_demod
 CLP0 OUTP0 0 2p
 CLN0 OUTN0 0 2p
 CLP100 OUTP100 0 2p
 CLN100 OUTN100 0 2p
 CLP200 OUTP200 0 2p
 CLN200 OUTN200 0 2p
+CLPFAST OUTPFAST 0 2p
+CLNFAST OUTNFAST 0 2p
 
 .control
-save OUTP0 OUTN0 OUTP100 OUTN100 OUTP200 OUTN200 v200#branch SOURCEP200 INP200
+save OUTP0 OUTN0 OUTP100 OUTN100 OUTP200 OUTN200 OUTPFAST OUTNFAST v200#branch SOURCEP200 INP200
 
 * RECTIFIED OUTPUT
 tran 5n 160u 0 10n
@@ -63,6 +72,21 @@ echo "out100_mv = $&out100_mv"
 echo "out200_mv = $&out200_mv"
 echo "gain_ratio = $&gain_ratio"
 echo "idd_ua = $&idd_ua"
+
+* FAST FILTER
+* The calibration's filter, with the 7 pF MIMs open: its output against the read-out's, and the
+* ripple that the calibration's second pole must remove.
+let difffast = v(OUTPFAST) - v(OUTNFAST)
+meas tran avgfast avg difffast from=140u to=160u
+meas tran topfast max difffast from=140u to=160u
+meas tran bottomfast min difffast from=140u to=160u
+meas tran reach when difffast=0.63*avgfast rise=1
+let fast_ratio = avgfast / avg200
+let fast_ripple_pct = 100 * (topfast - bottomfast) / 2 / avgfast
+let fast_rise_us = reach * 1e6
+echo "fast_ratio = $&fast_ratio"
+echo "fast_ripple_pct = $&fast_ripple_pct"
+echo "fast_rise_us = $&fast_rise_us"
 
 * INPUT ADMITTANCE
 * The carrier sits at 0 V in the AC operating point, so the switches stay in the crossed state here.

@@ -1,4 +1,4 @@
-.subckt talc_demod VDD VSS CAR INP INN OUTP OUTN
+.subckt talc_demod VDD VSS CAR FAST INP INN OUTP OUTN CK
 
 * CLOCK INVERTERS
 * The first inverter may see CAR 0.18 V above a 1.62 V VDD, which only turns its PMOS harder off.
@@ -33,16 +33,26 @@ XSWNPP COUPLEDN CK FILTERP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * OUTPUT LOW-PASS
 XRFILTERP FILTERP OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=1500 ; 1.5 MOhm, lighter input load than 1 MOhm
 XRFILTERN FILTERN OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=1500 ; 1.5 MOhm, lighter input load than 1 MOhm
-XCFILTERP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF, tau about 13 us with the 2 pF load
-XCFILTERN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF, tau about 13 us with the 2 pF load
+XCFILTERP OUTP FOOTP sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF, tau about 13 us with the 2 pF load
+XCFILTERN OUTN FOOTN sky130_fd_pr__cap_mim_m3_1 w=59 l=59 ; 7 pF, tau about 13 us with the 2 pF load
+
+* FAST FILTER
+* FAST opens the 7 pF bottom plates, leaving tau near 3 us for the calibration's steps. The switches sit
+* on the bottom plates, at VSS in read-out, so they carry no signal and see full gate drive.
+XFASTN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XFASTP FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XFOOTP FOOTP FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm, 14 ns against 7 pF
+XFOOTN FOOTN FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm, 14 ns against 7 pF
 
 * WIRE LOADS
-CWCK CK VSS 5f
 CWCKB CKB VSS 5f
 CWREBIAS REBIAS VSS 5f
 CWCOUPLEDP COUPLEDP VSS 5f
 CWCOUPLEDN COUPLEDN VSS 5f
 CWFILTERP FILTERP VSS 5f
 CWFILTERN FILTERN VSS 5f
+CWFOOTP FOOTP VSS 5f
+CWFOOTN FOOTN VSS 5f
+CWFASTB FASTB VSS 5f
 
 .ends talc_demod

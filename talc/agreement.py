@@ -157,7 +157,7 @@ VCAR CARS 0 {bench.CARRIER_V}
 RCAR CARS CAR 1k
 VINP INP 0 dc {vdd / 2:.4g} ac 1
 VINN INN 0 dc {vdd / 2:.4g} ac 1 180
-XDEMOD VDD 0 CAR INP INN OUTP OUTN talc_demod
+XDEMOD VDD 0 CAR 0 INP INN OUTP OUTN CK talc_demod
 CLP OUTP 0 2p
 CLN OUTN 0 2p"""
     control = f"""set wr_singlescale
