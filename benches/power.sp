@@ -2,6 +2,7 @@ supply power while reading out, with the supply of the reference current
 .include cells/talc_core.spice
 .include cells/talc_bias.spice
 .include cells/talc_demod.spice
+.include cells/talc_cal.spice
 .include cells/talc.spice
 .param dcap=100f ft3=1 ft2=0 ft1=0 ft0=0 qt2=1 qt1=0 qt0=0
 .include benches/fixture.spice

@@ -2,6 +2,7 @@ ring-down after five carrier periods at the highest Q code
 .include cells/talc_core.spice
 .include cells/talc_bias.spice
 .include cells/talc_demod.spice
+.include cells/talc_cal.spice
 .include cells/talc.spice
 .param dcap=200f ft3=0 ft2=0 ft1=0 ft0=0 qt2=1 qt1=1 qt0=1
 .include benches/fixture.spice

@@ -2,6 +2,7 @@ start-up from a supply ramp, against the operating point the other benches start
 .include cells/talc_core.spice
 .include cells/talc_bias.spice
 .include cells/talc_demod.spice
+.include cells/talc_cal.spice
 .include cells/talc.spice
 .param dcap=0 ft3=0 ft2=1 ft1=1 ft0=1 qt2=1 qt1=0 qt0=0
 .include benches/fixture.spice

@@ -1,9 +1,10 @@
 .subckt talc VDD VSS CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
-+ OUTP OUTN
++ OUTP OUTN TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK
 XBIAS VDD VSS IREF VCN VCP VBN VBQ talc_bias
 XCORE VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0
 + AOUTP AOUTN talc_core
-XDEMOD VDD VSS CAR AOUTP AOUTN OUTP OUTN talc_demod
+XDEMOD VDD VSS CAR FAST AOUTP AOUTN OUTP OUTN CK talc_demod
+XCAL VDD VSS CAR CK SNSP SNSN OUTP OUTN VBQ TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK talc_cal
 
 * WIRE LOADS
 CWVCN VCN VSS 20f
@@ -19,4 +20,6 @@ CWSNSN SNSN VSS 20f
 CWIREF IREF VSS 20f
 CWOUTP OUTP VSS 20f
 CWOUTN OUTN VSS 20f
+CWCK CK VSS 20f
+CWFAST FAST VSS 20f
 .ends talc

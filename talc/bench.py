@@ -72,36 +72,40 @@ def core_net(path):
     return "xtalc.xcore." + (path if hierarchical else path.replace(".", "_"))
 
 
-def deck(title, body, control, beside=()):
-    """A bench deck; beside names the blocks that a configuration listing only the core must add."""
+def deck(title, body, control, beside=(), above=()):
+    """A bench deck; beside names the blocks that a configuration listing only the core must add,
+    above the files of the levels over talc."""
     cells = "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in beside)
-    return (f"{title}\n{spice.header()}{cells}.include {ROOT / 'cells' / 'talc.spice'}\n"
+    tops = "".join(f".include {ROOT / path}\n" for path in above)
+    return (f"{title}\n{spice.header()}{cells}.include {ROOT / 'cells' / 'talc.spice'}\n{tops}"
             f"{body}\n.control\n{control}\n.endc\n.end\n")
 
 
 def sweep_codes(folder, vdd, dcap=100e-15, qtrim=QTRIM_NOMINAL, codes=FTRIM_CODES, name="sweep",
                 beside=()):
-    """AC response of the given FTRIM codes in one run: code -> (freq, carrier response, sense response)."""
+    """AC response of the given FTRIM codes in one run: code -> (freq, carrier response, sense
+    response, in-phase response at the demodulator's switch inputs)."""
     steps = []
     for code in codes:
         steps.append(f"{set_ftrim(code, vdd)}\n{SWEEP}\n"
                      f"let rc = mag(v(xtalc.aoutp) - v(xtalc.aoutn))\n"
                      f"let rs = mag(v(snsp) - v(snsn))\n"
-                     f"wrdata {name}_code{code:02d}.txt rc rs")
+                     f"let ri = real(v(xtalc.xdemod.coupledp) - v(xtalc.xdemod.coupledn))\n"
+                     f"wrdata {name}_code{code:02d}.txt rc rs ri")
     control = "set wr_singlescale\n" + "\n".join(steps)
     text = deck(f"tune {name}", circuit(dcap, 0, qtrim, "ac"), control, beside)
     spice.run(text, folder, name)
     responses = {}
     for code in codes:
-        table = spice.read_table(Path(folder) / f"{name}_code{code:02d}.txt", 3)
-        responses[code] = table[:, 0], table[:, 1], table[:, 2]
+        table = spice.read_table(Path(folder) / f"{name}_code{code:02d}.txt", 4)
+        responses[code] = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     return responses
 
 
 def search(responses, target=CARRIER_HZ):
     """Best FTRIM code by the carrier-to-output peak, with every code's centre frequency."""
     centres = {}
-    for code, (freq, carrier_response, _) in responses.items():
+    for code, (freq, carrier_response, *_) in responses.items():
         try:
             centres[code], _ = measure.peak(freq, carrier_response)
         except measure.MeasureError:
@@ -114,7 +118,7 @@ def tuned(folder, vdd, beside=()):
     """Best FTRIM code with its centre-frequency error, f0, loaded Q and sense-node gain at f0."""
     responses = sweep_codes(folder, vdd, beside=beside)
     code, error_pct, _ = search(responses)
-    freq, carrier_response, sense_response = responses[code]
+    freq, carrier_response, sense_response, _ = responses[code]
     f0, q = measure.centre_and_q(freq, carrier_response)
     gain = np.interp(f0, freq, carrier_response / sense_response)
     return code, error_pct, f0, q, gain

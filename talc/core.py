@@ -4,9 +4,10 @@ from talc import bench
 
 
 def core(folder):
-    """Sense-node to stage-2 gain at the best code, with the schematic bias and demodulator beside
-    the drawn core."""
-    code, error_pct, _, q, gain = bench.tuned(folder, bench.supply(), beside=("talc_bias", "talc_demod"))
+    """Sense-node to stage-2 gain at the best code, with the schematic bias, demodulator and
+    calibration block beside the drawn core."""
+    code, error_pct, _, q, gain = bench.tuned(folder, bench.supply(),
+                                              beside=("talc_bias", "talc_demod", "talc_cal"))
 
     bench.emit("best_code", code)
     bench.emit("f0_error_pct", error_pct)

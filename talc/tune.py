@@ -34,7 +34,7 @@ def tune(folder):
     vdd = bench.supply()
     code, error_pct, f0, q, gain = bench.tuned(folder, vdd)
     highest = bench.sweep_codes(folder, vdd, qtrim=bench.QTRIM_HIGHEST, codes=[code], name="highest_q")
-    freq, carrier_response, _ = highest[code]
+    freq, carrier_response, *_ = highest[code]
     _, q_highest = measure.centre_and_q(freq, carrier_response)
     amp_noise, demod_noise = noise(folder, code)
 

@@ -24,7 +24,8 @@ def statements(path):
 
 
 def own_subcircuits():
-    names = set()
+    """The cells' subcircuits, and the calibration logic, which is RTL co-simulated in the benches."""
+    names = {"talc_calctl"}
     for path in CELLS.glob("*.spice"):
         names.update(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), flags=re.M | re.I))
     return names
@@ -73,7 +74,7 @@ def test_wire_loads_follow_the_estimate():
         for line in statements(path):
             if line.upper().startswith("CW"):
                 value = line.split()[3]
-                allowed = ("20f",) if path.name == "talc.spice" else ("5f",)
+                allowed = ("20f",) if path.name in ("talc.spice", "talc_top.spice") else ("5f",)
                 assert value in allowed, f"{path.name}: {line}"
 
 
