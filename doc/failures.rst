@@ -226,3 +226,30 @@ current, so wider cross-coupled segments take it from the inverter's PMOS: the p
 rising by 1.34 times from code 4 to code 7, not by 1.75, and gm and gf falling by 5 and 7 %. The
 model now takes stage 1's values at code 7 from a port run of their own and gives 4.09.
 
+
+Calibration logic clocked twice a period
+----------------------------------------
+
+The first co-simulation of the calibration ran its scan in half the expected time. The bridge
+into the logic had two thresholds (30 and 70 % of VDD), and between them it passes an unknown
+level. Icarus takes 0 to X and X to 1 as two rising edges, so each carrier period clocked the
+logic twice. The bridge now has one threshold at VDD/2, and the calibration bench reports the
+scan's time (``cal_time_us``), which would show the error again.
+
+Second pole slower than planned
+-------------------------------
+
+The ripple filter of the calibration path was first 750 kΩ into 4 pF behind the demodulator's
+1.5 MΩ and 2 pF. The demodulator's resistor must also charge the 4 pF, so the pair made one slow
+pole near 11 µs, not two of 3 µs, and in the block bench the comparator judged a reading 1.5 mV
+above the held one against the residue of the previous code and got it wrong. The second pole is
+now 4.5 MΩ into 0.5 pF, which gives poles of 4.5 and 1.5 µs at tt with the filter.
+
+Sampling kicked the reference side
+----------------------------------
+
+With the hold MIM's bottom plate on the reference side of the second pole, the charge that the
+OTA moves onto the hold while sampling flowed into that pole's capacitor and settled only through
+its resistor, so the held value was short by a part of the step between codes. The bottom plate now
+follows the reference side through a PMOS source follower with its well on its source. Its shift
+is the same in sampling and in comparison, so it cancels.

@@ -1,0 +1,144 @@
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from talc import bench, measure, spice
+
+SENSOR_STEP = -200e-15
+RESET_END = 4e-6
+CLOCKS_LONGEST = 708   # start-up wait, both passes with every step sampled, and the read-out wait
+AFTER_DONE = 100e-6
+AVERAGE = 10 * bench.PERIOD
+FULL_SCALE_F = 400e-15
+CARRIER_FUNDAMENTAL = 4 / np.pi * bench.CARRIER_V / 2
+# the wrapper first, so that its timescale reaches the RTL
+RTL = ("benches/talc_calctl_cosim.sv", "rtl/talc_calctl.sv")
+LOGIC = "talc_calctl_cosim"
+LINES = ("code3", "code2", "code1", "code0")
+
+
+def sensitivities(responses):
+    """Each code's demodulated output per farad of sensor step: the in-phase part at the
+    demodulator's switch inputs, at the carrier, through the full-wave demodulator."""
+    table = {}
+    for code, (freq, _, _, inphase) in responses.items():
+        per_step = np.interp(bench.CARRIER_HZ, freq, inphase) / 100e-15
+        table[code] = 2 / np.pi * CARRIER_FUNDAMENTAL * per_step
+    return table
+
+
+def gain_ratio(table, code):
+    """Sensitivity of the chosen code over the best of all codes; a code of opposite sign gives a
+    negative ratio."""
+    best = max(table.values())
+    if not best > 0:
+        raise measure.MeasureError("no code has a positive in-phase sensitivity")
+    return table[code] / best
+
+
+def compile_logic(folder):
+    """Icarus image of the calibration logic, named as the d_cosim model expects it."""
+    if shutil.which("iverilog") is None:
+        raise spice.SimulationError("iverilog is not installed")
+    sources = [str(bench.ROOT / path) for path in RTL]
+    done = subprocess.run(["iverilog", "-g2012", "-o", LOGIC, *sources], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
+
+
+def top_circuit(vdd):
+    """The whole circuit as a user instantiates it, with the sensor of the bench's fixture, reset
+    released at RESET_END with CALEN high."""
+    names = " ".join(f"ft{bit}=0" for bit in range(4)) + " qt2=1 qt1=0 qt0=0"
+    return f""".param dcap={SENSOR_STEP:.6g} {names}
+.include {bench.ROOT / 'benches' / 'sensor.spice'}
+VDD VDD 0 {{vdd}}
+VREF REFS 0 {{vdd}}
+IREF REFS IREF 1u
+{bench.carrier("pulse")}
+VRSTN RSTN 0 pwl(0 0 {RESET_END - 1e-9:.6g} 0 {RESET_END:.6g} {vdd})
+VCALEN CALEN 0 {vdd}
+XTOP VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
++ RSTN CALEN CALDONE talc_top"""
+
+
+def transient(folder, vdd):
+    """One calibration from reset to 100 us past CALDONE, with the logic co-simulated."""
+    stop = RESET_END + CLOCKS_LONGEST * bench.PERIOD + AFTER_DONE + AVERAGE + 20e-6
+    half = vdd / 2
+    lines = [f"save outp outn caldone xtop.sample xtop.side {' '.join('xtop.' + line for line in LINES)}",
+             f"tran 20n {stop:.6g} 0 20n",
+             "let out = v(outp) - v(outn)",
+             f"meas tran done when v(caldone)={half:.4g} rise=1",
+             f"let early_end = done + {AVERAGE:.6g}",
+             f"let late_start = done + {AFTER_DONE:.6g}",
+             f"let late_end = late_start + {AVERAGE:.6g}",
+             "meas tran at_done avg out from=$&done to=$&early_end",
+             "meas tran later avg out from=$&late_start to=$&late_end",
+             f"meas tran last_sample when v(xtop.sample)={half:.4g} fall=last",
+             "let sample_at = last_sample - 1u",
+             "meas tran side_level find v(xtop.side) at=$&sample_at"]
+    for line in LINES:
+        lines.append(f"meas tran {line}_level find v(xtop.{line}) at=$&late_start")
+    names = ["done", "at_done", "later", "last_sample", "side_level"] + [f"{line}_level" for line in LINES]
+    lines += [f"echo RESULT {name} $&{name}" for name in names]
+    body = top_circuit(vdd)
+    text = bench.deck("calibrate", body, "\n".join(lines),
+                      above=("cells/talc_top.spice", "benches/talc_calctl.spice"))
+    log = spice.run(text, folder, "calibrate", minutes=25)
+    if re.search(r"mismatched", log, re.IGNORECASE):
+        raise spice.SimulationError("the logic's port counts do not match its bridges")
+    found = {name: bench.result(log, f"RESULT {name}") for name in names}
+    return found
+
+
+def level(value, vdd, name):
+    if value > 0.9 * vdd:
+        return 1
+    if value < 0.1 * vdd:
+        return 0
+    raise measure.MeasureError(f"{name} sits at {value:.3g} V, neither low nor high")
+
+
+def decoded(found, vdd):
+    """Code and side that the logic kept, read off its output lines."""
+    code = 0
+    for line in LINES:
+        code = 2 * code + level(found[f"{line}_level"], vdd, line)
+    side = level(found["side_level"], vdd, "side")
+    return code, side
+
+
+def calibrate(folder):
+    vdd = bench.supply()
+    responses = bench.sweep_codes(folder, vdd)
+    best_code, _, centres = bench.search(responses)
+    table = sensitivities(responses)
+
+    compile_logic(folder)
+    found = transient(folder, vdd)
+    code, side = decoded(found, vdd)
+    if centres[code] is None:
+        raise measure.MeasureError(f"code {code} has no peak in the sweep")
+    span = FULL_SCALE_F * table[code]
+
+    (folder / "sensitivity.txt").write_text(
+        "code  sensitivity_mv_per_100ff  f0_khz\n" + "".join(
+            f"{c:4d}  {1e3 * 100e-15 * table[c]:10.3f}  "
+            f"{'-' if centres[c] is None else f'{centres[c] / 1e3:.1f}'}\n" for c in sorted(table)))
+
+    bench.emit("cal_code", code)
+    bench.emit("cal_side", side)
+    bench.emit("best_code", best_code)
+    bench.emit("cal_gain_ratio", gain_ratio(table, code))
+    bench.emit("cal_f0_error_pct", 100 * (centres[code] / bench.CARRIER_HZ - 1))
+    bench.emit("cal_time_us", 1e6 * (found["done"] - RESET_END))
+    bench.emit("cal_done_error_pct", 100 * (found["at_done"] - found["later"]) / span)
+    bench.emit("span_estimate_mv", 1e3 * span)
+
+
+if __name__ == "__main__":
+    bench.main(calibrate)

@@ -5,13 +5,17 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
 ```
  CAR ──┬──────────── sensor common electrode (2 pF ± ΔC per side, 5 pF parasitic)
        │   SNSP/SNSN ──┬── 2 pF MIM baseline ── CARB
-       │               │
+       │               ├── 100 fF test MIMs ── talc_cal test drivers (TESTP, TESTN)
        │   ┌───────────▼──────────── talc_core ─────────────┐
        │   │ Rm-C stage 1 (QTRIM, FTRIM) ── Rm-C stage 2    │ AOUTP/N
-       │   └──────────────▲─────────────────────────────────┘────► talc_demod ──► OUTP/OUTN
-       │                  │ VCN VCP VBN VBQ                             ▲
-       │             talc_bias ◄── IREF (1 µA)                          │
-       └────────────────────────────────────────────────────────────────┘
+       │   └──────────────▲─────────────────────▲───────────┘────► talc_demod ──► OUTP/OUTN
+       │                  │ VCN VCP VBN VBQ     │ FTRIM3..0              ▲   │ CK      │
+       │             talc_bias ◄── IREF (1 µA)  │                        │   ▼         ▼
+       └────────────────────────────────────────│────────────────────────┘  talc_cal: clock buffer, second pole,
+                                                │                           hold MIM, OTA and latch
+                                                │                            │ CLK, COMP    ▲ TESTP TESTN SIDE
+                                                │                            ▼              │ FAST SAMPLE STROBE
+ RSTN, CALEN, FTRIM3..0 (user) ─────────► talc_calctl (RTL): code = CALEN ? found : FTRIM ──┘ ──► CALDONE
 ```
 
 ## Design
@@ -20,17 +24,45 @@ Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, 
 
 The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a five-transistor OTA, which sets VCN. Each feedback resistor is split into series segments (two in stage 1, four in stage 2), with about 0.15 V of overdrive at tt and 0.10 V at ss_cold. Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The feedback devices and the replica sit in isolated p-wells (deep n-well) tied to the common mode, so their threshold carries no body effect at DC and VCN keeps at least 150 mV of headroom at the hot corners. The replica drop then matches the reference drop within −1.2 to +0.9 % over the corners. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
 
+### Self-calibration
+
+In calibration mode TALC finds its own FTRIM code. A 100 fF MIM hangs on each sense node, its bottom plate at VSS in read-out, so both nodes carry the same capacitance. The logic scans the 16 codes with the SNSP MIM driven in phase with the carrier, then again with the SNSN MIM driven, and keeps the code and side of the largest demodulated output, read in the test's own direction (OUTP − OUTN in the SNSP pass, OUTN − OUTP in the SNSN pass). The sensor's own ΔC adds to the test on one side, so that pass wins, and a code whose output lags the carrier by more than 90° is never taken for a large one. The search maximises the read-out's own figure, the output in phase with the carrier, so it often keeps a code one below the best-f0 code, where the lag at the demodulator is smaller.
+
+During the scan FAST opens the demodulator's 7 pF MIMs (τ of 3.4 µs at tt instead of 13.5 µs) and connects a second pole of 4.5 MΩ and 0.5 pF on each output ahead of the comparator, which takes the carrier's 1 MHz ripple from 3.3 % of the output to below 0.2 %. The comparison is made with an OTA (PMOS pair, 1 µA from VBQ) and a StrongARM latch:
+
+- While SAMPLE is high the OTA is a unity-gain follower onto a 4 pF hold MIM, so the hold takes the reading plus the OTA's offset. The MIM's bottom plate follows the reading's reference side through a PMOS follower, so sampling does not kick the second pole.
+- At STROBE the OTA amplifies the new reading less the held one by about 190, so its offset cancels, and the latch compares its output with the hold node, which divides the latch's own offset by the same gain.
+- A set-reset latch holds COMP between strobes. In read-out the OTA and the follower are switched off and the latch is reset, and the block draws 0.026 µW at tt (0.55 µW at ff_hot, all leakage).
+
+The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered copy of the demodulator's clock. After RSTN rises with CALEN high it waits 100 carrier periods for the bias, settles each code for 12 periods (24 on the first code of each pass), strobes the latch for one period, and samples for 4 periods when the reading is larger or on the first step. It then loads the found code, returns every line to read-out, waits 40 periods for the read-out filter, and raises CALDONE, at most 708 periods (1.42 ms) after RSTN rises. With CALEN low the user's FTRIM pins pass straight through.
+
 | Block | File | Ports |
 |---|---|---|
 | talc_core | `cells/talc_core.spice` (with `rmc_stage1`, `rmc_stage2`, `rmc_ftrim`, `rmc_feedback`) | VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3..0 QTRIM2..0 AOUTP AOUTN |
 | talc_bias | `cells/talc_bias.spice` | VDD VSS IREF VCN VCP VBN VBQ |
-| talc_demod | `cells/talc_demod.spice` | VDD VSS CAR INP INN OUTP OUTN |
-| talc (top) | `cells/talc.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN |
+| talc_demod | `cells/talc_demod.spice` | VDD VSS CAR FAST INP INN OUTP OUTN CK |
+| talc_cal | `cells/talc_cal.spice` | VDD VSS CAR CK SNSP SNSN OUTP OUTN VBQ TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK |
+| talc (analog top) | `cells/talc.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK |
+| talc_calctl (logic) | `rtl/talc_calctl.sv` | clk rstn calen comp ftrim[3:0] code[3:0] testp testn side fast sample strobe caldone |
+| talc_top (the IP) | `cells/talc_top.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN RSTN CALEN CALDONE |
 
-| Pin | Use |
+| talc_top pin | Use |
 |---|---|
-| FTRIM3..0 | centre-frequency trim, binary, 1 = VDD; a higher code lowers f0, by at most 6.9 % a step |
-| QTRIM2..0 | Q code, binary, 100 nominal; each step up lowers f0 by about 1 to 1.5 %, so FTRIM must be searched again after QTRIM changes |
+| FTRIM3..0 | centre-frequency trim, binary, 1 = VDD, used while CALEN is low; a higher code lowers f0, by at most 6.9 % a step |
+| QTRIM2..0 | Q code, binary, 100 nominal; each step up lowers f0 by about 1 to 1.5 %, so FTRIM must be found again after QTRIM changes |
+| RSTN | logic reset, active low; a calibration starts when it rises with CALEN high |
+| CALEN | 1: the core runs on the calibration's code; 0: on FTRIM3..0 |
+| CALDONE | high once the found code is loaded and the read-out has settled at it |
+
+| talc control line | Read-out level | Use in calibration |
+|---|---|---|
+| TESTP, TESTN | VSS | drive the SNSP or SNSN test MIM with the carrier |
+| SIDE | VSS | 1 compares OUTN − OUTP, for the SNSN pass |
+| FAST | VSS | demodulator's fast filter, second pole and comparator on |
+| SAMPLE | VSS | the hold takes the present reading |
+| STROBE | VSS | the latch decides; COMP holds its answer until the next strobe |
+
+The read-out benches instantiate `talc` with these lines at VSS, since no logic acts during a read-out. The calibration bench instantiates `talc_top`, whose logic runs in Icarus inside the ngspice transient through `d_cosim` (`benches/talc_calctl.spice`).
 
 ## Results
 
@@ -89,7 +121,7 @@ Extraction adds this capacitance on the stages' main nodes (P side; the N side i
 
 The totals include the fringe between each MIM's plates, about 4.5 % of a single unit and up to 9.5 % of a trim array.
 
-Three planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`. The bias's reference diode drawn two tail units wide (`tests/faults/wide_reference_diode.patch`) halves every bias current and must make the gain row fail; it moves the model's figures with it, and in a model run under this fault (2026-12-23) the gain fell to 11.1 to 13.9 dB, stage 1's gm from 529 to 278 µS at tt, and the model still followed the transistors within 0.07 dB.
+Four planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`. The bias's reference diode drawn two tail units wide (`tests/faults/wide_reference_diode.patch`) halves every bias current and must make the gain row fail; it moves the model's figures with it, and in a model run under this fault (2026-12-23) the gain fell to 11.1 to 13.9 dB, stage 1's gm from 529 to 278 µS at tt, and the model still followed the transistors within 0.07 dB. The logic's SIDE line tied low (`tests/faults/side_read_snsp.patch`), so that the SNSN pass is read in the SNSP pass's direction, must make the `calctl` testbench report failures; it keeps a code of negative in-phase sensitivity at −200 and −100 fF at every corner.
 
 `make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, from the run of 2026-12-23). Every locked row holds there. The lowest figures are 20.9 dB of gain, a Q of 3.00 and 54.0 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −1.0 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.8 to +2.6 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The project row on the servo's replica error is missed at ff 105 °C and 1.62 V (+3.3 %), where VCN has only 151 mV of headroom, and stands in `signoff/pending`.
 
@@ -104,17 +136,18 @@ make check       # the unit tests, then signoff run on each configuration in sig
 
 Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`, `make records` the model's records, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make records`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
 
-The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
+The project needs ngspice (with its `d_cosim` code model and Icarus library), Icarus Verilog 13, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | the subcircuits |
-| `benches/` | plain ngspice decks and the shared fixture with the sensor model |
-| `talc/` | measurement code, the model, the command benches `tune`, `readout`, `offset`, `cmrr`, `core` and `model` (`agreement.py`), the post scripts of the `ring` and `startup` benches, and the generators of the records and the datasheet |
+| `benches/` | plain ngspice decks, the shared fixture with the sensor model, the logic's co-simulation wrapper, and its SystemVerilog testbenches with the model's tables |
+| `talc/` | measurement code, the model, the command benches `tune`, `readout`, `offset`, `cmrr`, `core`, `model` (`agreement.py`), `calibrate`, and `calctl` and `reset` (`logic.py`), the post scripts of the `ring` and `startup` benches, and the generators of the records, the logic's tables (`caltables.py`) and the datasheet |
 | `layout/` | the Magic script that draws the core, and the plot of its GDS |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/` |
+| `rtl/` | the calibration logic |
+| `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/`, and the planted faults |
 | `doc/` | the generated datasheet with its plots, the model's notes, the design review table, the design failures and the layout plot |
 | `runs/` | records of runs too long for CI, with the configurations that made them |
