@@ -5,10 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand and reported ten faults (R1 to R10). A second reading of the
 plan against the specification added three cases (C1 to C3). A review of the first circuit's
 netlists, operating points, waveforms and mismatch runs added nine more (D1 to D9), and a
-reading of the layout and model plans added five (W1 to W5). The tables keep each case, what we
-changed, and the test or run that covers it. Figures of R1 to D9 are from the schematic, from the
-run of ``signoff run signoff/talc.toml`` on 2026-12-23 unless a bench or record is named; those of
-W1 to W5 are from the extracted core.
+reading of the layout and model plans added five (W1 to W5). A review of the drawn core and the
+model added six (E1 to E6), and a review of the self-calibration plan seven (G1, F1 to F6). The
+tables keep each case, what we changed, and the test or run that covers it. Figures of R1 to D9
+are from the schematic, from the run of ``signoff run signoff/talc.toml`` on 2026-12-23 unless a
+bench or record is named; those of W1 to W5, E1 to E6, G1 and F1 to F6 are from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +245,134 @@ Review of the first circuit
      - ``signoff/core.toml`` lists only talc_core, and its ``core`` bench includes the schematics
        of talc_bias and talc_demod itself.
      - ``core_gain`` at tt, ss_hot and ff_cold: 22.7, 20.8 and 24.7 dB
+
+
+Review of the drawn core and the model
+--------------------------------------
+
+Read on the extracted core: the read-out at tt from −40 to 105 °C at a fixed code and at each
+temperature's best code, and the model at every code over the corners and temperatures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - A code set once drifts off over temperature and nothing on chip trims it again: at tt the
+       best code moves from 9 (−40 °C) to 5 (105 °C), and code 7 reads a span of 284 mV at
+       105 °C against 430 mV at that temperature's best code.
+     - high
+     - A self-calibration mode: ``talc_cal`` and the logic ``rtl/talc_calctl.sv`` scan the 16
+       codes with a test capacitor and load the code of the largest demodulated output.
+     - ``calibrate`` at five corners: codes 7, 5, 3, 13 and 9 at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot, each the tune bench's best-f0 code there. The record over temperature comes with
+       ``make calibration``, not built yet (listed in ``signoff/pending``).
+   * - E2
+     - The read-out is not at its most sensitive code: at the best-f0 code the stage-2 output
+       lags the carrier by 22 to 38° at the demodulator, and the code of largest demodulated
+       output is one lower in 6 of 11 corners and temperatures.
+     - medium
+     - The calibration maximises the demodulated output itself, read in phase with the carrier
+       by the read-out's own demodulator.
+     - ``cal_gain_ratio`` at five corners, the calibrated code's sensitivity over the best of
+       the 16 from one AC sweep: 0.935 to 0.995, below 0.95 at ss_cold and ss_hot, where the
+       sweep and a read-out transient rank the two best codes differently (``doc/failures.rst``,
+       ``signoff/pending``); ``cal_readout_ratio``, the same ratio from a read-out transient
+   * - E3
+     - The demodulator's noise estimate holds its switches in one state and counts the re-bias
+       resistors' noise near DC, which the switches move to the carrier.
+     - medium
+     - Not built yet: the estimate of each source where the switches put it comes with the
+       power-down work (listed in ``signoff/pending``).
+     - none yet
+   * - E4
+     - The core's halves are not mirror images in extraction: couplings differ by up to 15 %
+       between P and N sides, and the offset at tt rose from 0.99 to 3.15 mV (3σ) when the core
+       was drawn.
+     - medium
+     - Not done: the tracks and trunks are not yet placed symmetrically about the centre line.
+       The offset row (3.15 mV at tt, limit 5 mV) still holds.
+     - ``offset`` at tt; the P against N capacitance comparison is not built (listed in
+       ``signoff/pending``)
+   * - E5
+     - The core is twice its area budget (0.53 against 0.25 mm²), about half of it empty.
+     - medium
+     - A target, not a gate, for the next drawing of the core; not done.
+     - none
+   * - E6
+     - The bars of the landed work could not run in a checkout without ``build/``.
+     - low
+     - Fixed in the bars.
+     - the bars themselves
+
+Review of the self-calibration plan
+-----------------------------------
+
+Worked by hand through the plan's self-calibration section, and one case (G1) on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - A phase-insensitive amplitude picks the wrong code: at tt codes 7 and 8 differ by 0.4 % in
+       amplitude while code 8 gives 22 % less demodulated output.
+     - high
+     - The search maximises the demodulated output with the demodulator clocked by CAR, and the
+       calibration is judged on sensitivity.
+     - ``cal_gain_ratio`` and ``cal_readout_ratio`` at five corners (see E2)
+   * - F1
+     - A test side chosen from a reading at an untrimmed code can cancel the sensor: at ss_hot
+       with code 7 a sensor at +130 fF reads about −16 mV.
+     - high
+     - Every code is scanned with the test on SNSP, then on SNSN, each read in the test's own
+       direction (OUTP − OUTN, then OUTN − OUTP), and the best over both passes is kept.
+     - ``calibrate`` at ΔC = −200 fF at five corners in CI, which needs the SNSN pass
+       and takes it at every corner; the ``calctl`` testbench's tables at −200, −100, 0 and +200 fF at five
+       corners, and the planted ``side_read_snsp`` fault, which it catches. The −100, 0 and
+       +200 fF transistor runs come with ``make calibration``.
+   * - F2
+     - The demodulator's ripple, sampled at a fixed carrier phase, moves with the code: 0.79 %
+       at 1 MHz, so neighbouring codes can differ by 0.9 % from ripple alone.
+     - high
+     - The comparison reads the output through a second pole (4.5 MΩ, 0.5 pF) that averages
+       over several carrier periods; the ripple at the comparator is under 0.2 % of the output.
+       The hold and latch are offset-cancelled.
+     - ``cal_gain_ratio``; ``cal_decisions`` (8 comparisons at ±1.5 mV and ±10 % on a 1 MHz
+       ripple, at five corners); the ``calctl`` tables carry a ripple and an offset term
+   * - F3
+     - Sensor and test together overdrive the chain when the test capacitor is 130 to 150 fF.
+     - medium
+     - The test MIMs are 100 fF, so sensor and test make at most 300 fF.
+     - the calibrated code at +200 fF against 0 fF comes with ``make calibration``, not built
+       yet (listed in ``signoff/pending``)
+   * - F4
+     - Three 2 ms transients a corner do not fit CI.
+     - high
+     - One ΔC a corner in CI, the demodulator's filter opened to τ = 3.4 µs during the scan,
+       settle times counted in carrier periods (24 on a pass's first code, 12 after).
+     - the sign-off run's time for ``calibrate``: about 15 minutes of CPU a corner, against an
+       aim of 6
+   * - F5
+     - Power-down leaves currents on and parks nodes where they conduct.
+     - medium
+     - Not built yet: comes with the power-down mode (listed in ``signoff/pending``).
+     - none yet
+   * - F6
+     - CALDONE rises before the read-out is valid: left at the scan's last state, the output is
+       about 408 mV from the read-out at tt.
+     - medium
+     - The logic loads the found code, returns every line to read-out, waits 40 periods, then
+       raises CALDONE.
+     - ``cal_done_error`` within ±1 % FS at five corners, the output over 10 periods at CALDONE
+       less that 100 µs later: 0.02 to 0.29 % FS

@@ -253,3 +253,22 @@ OTA moves onto the hold while sampling flowed into that pole's capacitor and set
 its resistor, so the held value was short by a part of the step between codes. The bottom plate now
 follows the reference side through a PMOS source follower with its well on its source. Its shift
 is the same in sampling and in comparison, so it cancels.
+
+Calibrated code judged by a small-signal sweep
+----------------------------------------------
+
+The first run of the calibrate bench at the four outer corners kept the best-f0 code at each
+(5, 3, 13 and 9), and ``cal_gain_ratio`` read 0.935 at ss_cold and 0.944 at ss_hot, below its
+0.95, because the AC sweep ranks the code one below as more sensitive (7 % more at ss_cold). A
+read-out transient at ss_cold with +100 fF on the sensor, each code forced on the pins, gives the
+opposite: 121 mV at code 4 and 129 mV at code 5, the calibrated one. At code 5 the transient's
+stage-2 output lags the sense nodes by 52° with a gain of 16.1 (15.4 with the demodulator's clock
+stopped), against 59° and 13.6 in AC. The difference is the same at 10 fF and 100 fF, and the
+average operating point of the transient is within 1 mV of the AC one, so it is neither the
+signal's size nor a shifted bias. What the sweep leaves out is the carrier's common mode on the
+sense nodes, 55 mV peak to peak at ss_cold, which swings the stage-1 tail by 17 mV peak to peak;
+that it accounts for the whole difference is likely but was not isolated. The calibration compares
+real outputs and keeps the larger, so it is right where the sweep is wrong.
+The bench now also reads the transient output at the codes around the sweep's peak
+(``cal_readout_ratio``); ``cal_gain_ratio`` keeps the sweep's figure and stands in
+``signoff/pending`` where it misses.

@@ -17,6 +17,12 @@ CARRIER_FUNDAMENTAL = 4 / np.pi * bench.CARRIER_V / 2
 RTL = ("benches/talc_calctl_cosim.sv", "rtl/talc_calctl.sv")
 LOGIC = "talc_calctl_cosim"
 LINES = ("code3", "code2", "code1", "code0")
+# read-out check: codes within WINDOW of the AC sweep's most sensitive one, each held for a settle
+# (about 6 time constants of the calibration's filter at ss_cold) and an average over whole periods
+WINDOW = 2
+READ_STEP = 100e-15
+CODE_SETTLE = 30e-6
+CODE_AVERAGE = 10 * bench.PERIOD
 
 
 def sensitivities(responses):
@@ -36,6 +42,65 @@ def gain_ratio(table, code):
     if not best > 0:
         raise measure.MeasureError("no code has a positive in-phase sensitivity")
     return table[code] / best
+
+
+def window(table, code):
+    """Codes from WINDOW below to WINDOW above the AC sweep's most sensitive code, widened to
+    take in the calibrated code, within the trim's range."""
+    peak = max(table, key=table.get)
+    low = max(min(peak - WINDOW, code), min(table))
+    high = min(max(peak + WINDOW, code), max(table))
+    return list(range(low, high + 1))
+
+
+def readout_ratio(outputs, code):
+    """Transient read-out output at the calibrated code over the largest in the window. A largest
+    output on an inner edge of the window means that a code outside it may be larger still."""
+    codes = sorted(outputs)
+    peak = max(outputs, key=outputs.get)
+    if (peak == codes[0] and peak > min(bench.FTRIM_CODES)) or \
+            (peak == codes[-1] and peak < max(bench.FTRIM_CODES)):
+        raise measure.MeasureError(f"the largest read-out output is at code {peak}, an edge of the window")
+    return gain_ratio(outputs, code)
+
+
+def code_lines(codes, vdd):
+    """Piecewise-linear FTRIM lines that hold each code for one slot, with 10 ns edges."""
+    slot = CODE_SETTLE + CODE_AVERAGE
+    lines = []
+    for bit in range(3, -1, -1):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [f"0 {levels[0]:.4g}"]
+        for index in range(1, len(codes)):
+            start = index * slot
+            points.append(f"{start:.6g} {levels[index - 1]:.4g} {start + 10e-9:.6g} {levels[index]:.4g}")
+        lines.append(f"VW{bit} W{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def readout(folder, vdd, codes):
+    """Demodulated output at each code in one transient at READ_STEP, the carrier running, with
+    the calibration's filter (the same DC gain as the read-out's, a quarter of its time constant)
+    and no test drive: code -> output in volts."""
+    slot = CODE_SETTLE + CODE_AVERAGE
+    names = " ".join(f"ft{bit}=0" for bit in range(4)) + " qt2=1 qt1=0 qt0=0"
+    body = f""".param dcap={READ_STEP:.6g} {names}
+.include {bench.ROOT / 'benches' / 'sensor.spice'}
+VDD VDD 0 {{vdd}}
+VREF REFS 0 {{vdd}}
+IREF REFS IREF 1u
+{bench.carrier("pulse")}
+{code_lines(codes, vdd)}
+VFAST FAST 0 {{vdd}}
+XTALC VDD 0 CAR CARB SNSP SNSN IREF W3 W2 W1 W0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
++ 0 0 0 FAST 0 0 COMP CLK talc"""
+    lines = ["save outp outn", f"tran 20n {len(codes) * slot:.6g} 0 20n", "let out = v(outp) - v(outn)"]
+    for index in range(len(codes)):
+        start = index * slot + CODE_SETTLE
+        lines.append(f"meas tran slot{index} avg out from={start:.6g} to={start + CODE_AVERAGE:.6g}")
+        lines.append(f"echo RESULT slot{index} $&slot{index}")
+    log = spice.run(bench.deck("calibrate read-out", body, "\n".join(lines)), folder, "readout")
+    return {code: bench.result(log, f"RESULT slot{index}") for index, code in enumerate(codes)}
 
 
 def compile_logic(folder):
@@ -124,16 +189,19 @@ def calibrate(folder):
     if centres[code] is None:
         raise measure.MeasureError(f"code {code} has no peak in the sweep")
     span = FULL_SCALE_F * table[code]
+    outputs = readout(folder, vdd, window(table, code))
 
     (folder / "sensitivity.txt").write_text(
-        "code  sensitivity_mv_per_100ff  f0_khz\n" + "".join(
+        "code  ac_sensitivity_mv_per_100ff  f0_khz  transient_output_mv\n" + "".join(
             f"{c:4d}  {1e3 * 100e-15 * table[c]:10.3f}  "
-            f"{'-' if centres[c] is None else f'{centres[c] / 1e3:.1f}'}\n" for c in sorted(table)))
+            f"{'-' if centres[c] is None else f'{centres[c] / 1e3:.1f}'}  "
+            f"{f'{1e3 * outputs[c]:.2f}' if c in outputs else '-'}\n" for c in sorted(table)))
 
     bench.emit("cal_code", code)
     bench.emit("cal_side", side)
     bench.emit("best_code", best_code)
     bench.emit("cal_gain_ratio", gain_ratio(table, code))
+    bench.emit("cal_readout_ratio", readout_ratio(outputs, code))
     bench.emit("cal_f0_error_pct", 100 * (centres[code] / bench.CARRIER_HZ - 1))
     bench.emit("cal_time_us", 1e6 * (found["done"] - RESET_END))
     bench.emit("cal_done_error_pct", 100 * (found["at_done"] - found["later"]) / span)

@@ -51,6 +51,57 @@ def test_ratio_fails_when_no_code_is_positive():
         calibrate.gain_ratio({0: -1.0, 1: 0.0}, 1)
 
 
+# READ-OUT CHECK
+
+def peaked(peak):
+    return {code: 10.0 - abs(code - peak) for code in range(16)}
+
+
+def test_window_spans_two_codes_either_side_of_the_most_sensitive():
+    assert calibrate.window(peaked(7), 7) == [5, 6, 7, 8, 9]
+
+
+@pytest.mark.parametrize("code, codes", [(11, [5, 6, 7, 8, 9, 10, 11]), (2, [2, 3, 4, 5, 6, 7, 8, 9])])
+def test_window_widens_to_the_calibrated_code_on_either_side(code, codes):
+    assert calibrate.window(peaked(7), code) == codes
+
+
+@pytest.mark.parametrize("peak, codes", [(0, [0, 1, 2]), (15, [13, 14, 15])])
+def test_window_stays_inside_the_trim(peak, codes):
+    assert calibrate.window(peaked(peak), peak) == codes
+
+
+@pytest.mark.parametrize("outputs, code", [
+    ({3: 0.10, 4: 0.20, 5: 0.15}, 5),
+    ({3: 0.15, 4: 0.20, 5: 0.10}, 3),
+])
+def test_readout_ratio_against_the_largest_in_either_order(outputs, code):
+    assert calibrate.readout_ratio(outputs, code) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("outputs", [{3: 0.3, 4: 0.2, 5: 0.1}, {3: 0.1, 4: 0.2, 5: 0.3}])
+def test_readout_ratio_fails_with_its_largest_on_an_inner_edge(outputs):
+    with pytest.raises(MeasureError):
+        calibrate.readout_ratio(outputs, 4)
+
+
+def test_readout_ratio_accepts_its_largest_at_the_trim_ends():
+    assert calibrate.readout_ratio({0: 0.3, 1: 0.2, 2: 0.1}, 1) == pytest.approx(2 / 3)
+    assert calibrate.readout_ratio({13: 0.1, 14: 0.2, 15: 0.4}, 15) == pytest.approx(1.0)
+
+
+def test_readout_ratio_fails_when_nothing_is_positive():
+    with pytest.raises(MeasureError):
+        calibrate.readout_ratio({3: -0.1, 4: -0.05, 5: -0.2}, 4)
+
+
+def test_code_lines_hold_each_code_for_one_slot():
+    slot = calibrate.CODE_SETTLE + calibrate.CODE_AVERAGE
+    lines = calibrate.code_lines([5, 10], 1.8).splitlines()
+    assert lines[0] == f"VW3 W3 0 pwl(0 0 {slot:.6g} 0 {slot + 10e-9:.6g} 1.8)"
+    assert lines[3] == f"VW0 W0 0 pwl(0 1.8 {slot:.6g} 1.8 {slot + 10e-9:.6g} 0)"
+
+
 # LOGIC LINES
 
 def found(levels, side):
