@@ -26,7 +26,7 @@ The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_hig
 
 ### Self-calibration
 
-In calibration mode TALC finds its own FTRIM code. A 100 fF MIM hangs on each sense node, its bottom plate at VSS in read-out, so both nodes carry the same capacitance. The logic scans the 16 codes with the SNSP MIM driven in phase with the carrier, then again with the SNSN MIM driven, and keeps the code and side of the largest demodulated output, read in the test's own direction (OUTP − OUTN in the SNSP pass, OUTN − OUTP in the SNSN pass). The sensor's own ΔC adds to the test on one side, so that pass wins, and a code whose output lags the carrier by more than 90° is never taken for a large one. The search maximises the read-out's own figure, the output in phase with the carrier, so it often keeps a code one below the best-f0 code, where the lag at the demodulator is smaller.
+In calibration mode TALC finds its own FTRIM code. A 100 fF MIM hangs on each sense node, its bottom plate at VSS in read-out, so both nodes carry the same capacitance. The logic scans the 16 codes with the SNSP MIM driven in phase with the carrier, then again with the SNSN MIM driven, and keeps the code and side of the largest demodulated output, read in the test's own direction (OUTP − OUTN in the SNSP pass, OUTN − OUTP in the SNSN pass). The sensor's own ΔC adds to the test on one side, so that pass wins, and a code whose output lags the carrier by more than 90° is never taken for a large one. The search maximises the read-out's own figure, the output in phase with the carrier, so a code is never judged by its centre frequency alone.
 
 During the scan FAST opens the demodulator's 7 pF MIMs (τ of 3.4 µs at tt instead of 13.5 µs) and connects a second pole of 4.5 MΩ and 0.5 pF on each output ahead of the comparator, which takes the carrier's 1 MHz ripple from 3.3 % of the output to below 0.2 %. The comparison is made with an OTA (PMOS pair, 1 µA from VBQ) and a StrongARM latch:
 
@@ -66,30 +66,38 @@ The read-out benches instantiate `talc` with these lines at VSS, since no logic 
 
 ## Results
 
-All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias and talc_demod (junction areas and estimated wire loads). They come from one run of `signoff run signoff/talc.toml` on 2026-12-23. CI prints every row with its worst corner on every landing.
+All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone on 2026-12-23. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 481 | 472 | 385 | 595 | 455 | ≥ 200 |
-| Linearity (% FS) | 0.98 | 1.55 | 1.04 | 1.12 | 0.30 | ≤ 2 |
-| Gain, sense nodes to stage 2 (dB) | 22.7 | 22.7 | 20.8 | 24.7 | 21.7 | ≥ 20 |
+| Span, +200 fF less −200 fF (mV) | 478 | 469 | 382 | 592 | 452 | ≥ 200 |
+| Linearity (% FS) | 0.97 | 1.51 | 1.02 | 1.11 | 0.29 | ≤ 2 |
+| Gain, sense nodes to stage 2 (dB) | 22.7 | 22.7 | 20.9 | 24.7 | 21.7 | ≥ 20 |
 | Best FTRIM code | 7 | 5 | 3 | 13 | 9 | |
-| Centre frequency error, best code (%) | 0.34 | −0.63 | −0.39 | −0.41 | −0.92 | ±4 |
+| Centre frequency error, best code (%) | 0.31 | −0.67 | −0.43 | −0.45 | −0.95 | ±4 |
 | Loaded Q, QTRIM 4 | 3.24 | 3.39 | 3.22 | 3.35 | 3.07 | 2.5 to 6 |
-| Loaded Q, QTRIM 7 | 4.01 | 4.45 | 4.18 | 4.07 | 3.64 | ≥ 1.15 × QTRIM 4 (project) |
-| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.007 | 0.002 | ≤ 0.5 |
+| Loaded Q, QTRIM 7 | 4.01 | 4.46 | 4.18 | 4.07 | 3.64 | ≥ 1.15 × QTRIM 4 (project) |
+| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.008 | 0.002 | ≤ 0.5 |
 | Noise at the sense nodes (nV/√Hz) | 42.5 | | 53.8 | | | ≤ 60 |
 | Supply power with the reference current (µW) | 73.4 | | | | | ≤ 90 |
 | Servo phase margin (°) | 132 | 110 | 128 | 136 | 112 | ≥ 45 |
 | Servo replica error (%) | −0.47 | 0.58 | 0.69 | 0.85 | −1.20 | ±2 (project) |
-| Start-up settling (µs) | 105.9 | 101.9 | 144.9 | 81.3 | 142.1 | ≤ 200 |
-| Stage-1 cross-coupled gate swing at +200 fF (mV) | 33.2 | 38.1 | 36.6 | 31.1 | 30.0 | ≤ 50 (project) |
+| Start-up settling (µs) | 105.9 | 101.9 | 145.1 | 81.3 | 142.3 | ≤ 200 |
+| Stage-1 cross-coupled gate swing at +200 fF (mV) | 33.0 | 37.9 | 36.3 | 31.0 | 29.8 | ≤ 50 (project) |
+| Calibrated FTRIM code and side, ΔC = −200 fF | 7, SNSN | 5, SNSN | 3, SNSN | 13, SNSN | 9, SNSN | |
+| Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | ≥ 0.95 (project) |
+| Calibrated code's sensitivity over the best code's, AC sweep | 0.995 | 0.935 | 0.944 | 0.977 | 0.953 | ≥ 0.95 (project, pending) |
+| Calibration time, RSTN to CALDONE (µs) | 1270 | 1262 | 1246 | 1262 | 1262 | ≤ 2000 (project) |
+| Output at CALDONE less 100 µs later (% FS) | 0.08 | 0.19 | 0.29 | 0.02 | 0.06 | ±1 (project) |
+| Calibration block's read-out power (µW) | 0.026 | 0.018 | 0.029 | 0.037 | 0.548 | ≤ 1 (project) |
 
 The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
+The calibration keeps the best-f0 code at every corner. A read-out transient at the codes around it (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
+
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
-Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.15 mV (3σ, limit 5 mV) and the CMRR 37.9 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.13 mV (3σ, limit 5 mV) and the CMRR 38.0 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ### Model
 
