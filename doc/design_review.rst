@@ -287,9 +287,15 @@ temperature's best code, and the model at every code over the corners and temper
      - The demodulator's noise estimate holds its switches in one state and counts the re-bias
        resistors' noise near DC, which the switches move to the carrier.
      - medium
-     - Not built yet: the estimate of each source where the switches put it comes with the
-       power-down work (listed in ``signoff/pending``).
-     - none yet
+     - The tune bench takes each device's share of the held ``.noise`` run where the switches put
+       it. Sources behind the switches (filter resistors, switch channels) are read at the
+       outputs at 1 kHz. Sources ahead of them (coupling and re-bias network, and the amplifier
+       above the carrier) are read at the switch inputs at n·500 kHz ± 1 kHz for odd n up to 15,
+       each sideband weighted by (2/(nπ))². The corrected estimate is 24.1 nV/√Hz at tt and 35.1
+       at ss_hot, against 45.6 and 66.3 held, 98 % of it from the filter resistors. No circuit
+       change was needed.
+     - ``demod_noise`` (``tune.demod_noise_ratio`` ≤ 1 at tt and ss_hot: 0.57 and 0.65); unit
+       tests of the weighting on white and single-harmonic sources
    * - E4
      - The core's halves are not mirror images in extraction: couplings differ by up to 15 %
        between P and N sides, and the offset at tt rose from 0.99 to 3.15 mV (3σ) when the core

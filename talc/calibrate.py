@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
@@ -12,6 +13,7 @@ CLOCKS_LONGEST = 708   # start-up wait, both passes with every step sampled, and
 AFTER_DONE = 100e-6
 AVERAGE = 10 * bench.PERIOD
 FULL_SCALE_F = 400e-15
+SET_ONCE_CODE = 7   # the tune bench's best code at tt and 27 C, as a part trimmed once would keep
 CARRIER_FUNDAMENTAL = 4 / np.pi * bench.CARRIER_V / 2
 # the wrapper first, so that its timescale reaches the RTL
 RTL = ("benches/talc_calctl_cosim.sv", "rtl/talc_calctl.sv")
@@ -78,13 +80,13 @@ def code_lines(codes, vdd):
     return "\n".join(lines)
 
 
-def readout(folder, vdd, codes):
-    """Demodulated output at each code in one transient at READ_STEP, the carrier running, with
+def readout(folder, vdd, codes, dcap=READ_STEP, name="readout"):
+    """Demodulated output at each code in one transient at the sensor step dcap, the carrier running, with
     the calibration's filter (the same DC gain as the read-out's, a quarter of its time constant)
     and no test drive: code -> output in volts."""
     slot = CODE_SETTLE + CODE_AVERAGE
     names = " ".join(f"ft{bit}=0" for bit in range(4)) + " qt2=1 qt1=0 qt0=0"
-    body = f""".param dcap={READ_STEP:.6g} {names}
+    body = f""".param dcap={dcap:.6g} {names}
 .include {bench.ROOT / 'benches' / 'sensor.spice'}
 VDD VDD 0 {{vdd}}
 VREF REFS 0 {{vdd}}
@@ -99,7 +101,7 @@ XTALC VDD 0 CAR CARB SNSP SNSN IREF W3 W2 W1 W0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
         start = index * slot + CODE_SETTLE
         lines.append(f"meas tran slot{index} avg out from={start:.6g} to={start + CODE_AVERAGE:.6g}")
         lines.append(f"echo RESULT slot{index} $&slot{index}")
-    log = spice.run(bench.deck("calibrate read-out", body, "\n".join(lines)), folder, "readout")
+    log = spice.run(bench.deck(f"calibrate {name}", body, "\n".join(lines)), folder, name)
     return {code: bench.result(log, f"RESULT slot{index}") for index, code in enumerate(codes)}
 
 
@@ -114,11 +116,11 @@ def compile_logic(folder):
         raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def top_circuit(vdd):
+def top_circuit(vdd, dcap):
     """The whole circuit as a user instantiates it, with the sensor of the bench's fixture, reset
     released at RESET_END with CALEN high."""
     names = " ".join(f"ft{bit}=0" for bit in range(4)) + " qt2=1 qt1=0 qt0=0"
-    return f""".param dcap={SENSOR_STEP:.6g} {names}
+    return f""".param dcap={dcap:.6g} {names}
 .include {bench.ROOT / 'benches' / 'sensor.spice'}
 VDD VDD 0 {{vdd}}
 VREF REFS 0 {{vdd}}
@@ -130,7 +132,7 @@ XTOP VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTR
 + RSTN CALEN CALDONE talc_top"""
 
 
-def transient(folder, vdd):
+def transient(folder, vdd, dcap):
     """One calibration from reset to 100 us past CALDONE, with the logic co-simulated."""
     stop = RESET_END + CLOCKS_LONGEST * bench.PERIOD + AFTER_DONE + AVERAGE + 20e-6
     half = vdd / 2
@@ -150,7 +152,7 @@ def transient(folder, vdd):
         lines.append(f"meas tran {line}_level find v(xtop.{line}) at=$&late_start")
     names = ["done", "at_done", "later", "last_sample", "side_level"] + [f"{line}_level" for line in LINES]
     lines += [f"echo RESULT {name} $&{name}" for name in names]
-    body = top_circuit(vdd)
+    body = top_circuit(vdd, dcap)
     text = bench.deck("calibrate", body, "\n".join(lines),
                       above=("cells/talc_top.spice", "benches/talc_calctl.spice"))
     log = spice.run(text, folder, "calibrate", minutes=25)
@@ -177,14 +179,37 @@ def decoded(found, vdd):
     return code, side
 
 
-def calibrate(folder):
+def spans(folder, vdd, codes):
+    """Read-out span, +200 fF less -200 fF, at each code, from two transients with the
+    calibration's filter: code -> span in volts."""
+    plus = readout(folder, vdd, codes, 200e-15, "span_plus")
+    minus = readout(folder, vdd, codes, -200e-15, "span_minus")
+    return {code: plus[code] - minus[code] for code in codes}
+
+
+def arguments(words):
+    """Sensor step and record mode from the command line: nothing for CI's -200 fF, or
+    'record STEP_FF' for the record, which adds the spans."""
+    if not words:
+        return SENSOR_STEP, False
+    if len(words) == 2 and words[0] == "record":
+        try:
+            step = float(words[1]) * 1e-15
+        except ValueError:
+            step = None
+        if step is not None and np.isfinite(step) and abs(step) <= FULL_SCALE_F / 2:
+            return step, True
+    raise SystemExit(f"usage: python -m talc.calibrate [record STEP_FF], with |STEP_FF| <= 200; got {' '.join(words)}")
+
+
+def calibrate(folder, dcap=SENSOR_STEP, record=False):
     vdd = bench.supply()
     responses = bench.sweep_codes(folder, vdd)
     best_code, _, centres = bench.search(responses)
     table = sensitivities(responses)
 
     compile_logic(folder)
-    found = transient(folder, vdd)
+    found = transient(folder, vdd, dcap)
     code, side = decoded(found, vdd)
     if centres[code] is None:
         raise measure.MeasureError(f"code {code} has no peak in the sweep")
@@ -207,6 +232,17 @@ def calibrate(folder):
     bench.emit("cal_done_error_pct", 100 * (found["at_done"] - found["later"]) / span)
     bench.emit("span_estimate_mv", 1e3 * span)
 
+    if record:
+        measured = spans(folder, vdd, sorted({code, SET_ONCE_CODE, best_code}))
+        bench.emit("span_cal_mv", 1e3 * measured[code])
+        bench.emit("span_code7_mv", 1e3 * measured[SET_ONCE_CODE])
+        bench.emit("span_best_mv", 1e3 * measured[best_code])
+
 
 if __name__ == "__main__":
-    bench.main(calibrate)
+    step, record = arguments(sys.argv[1:])
+
+    def calibrate_at_step(folder):
+        calibrate(folder, step, record)
+
+    bench.main(calibrate_at_step)

@@ -124,3 +124,23 @@ def test_code_reads_the_lines_most_significant_first(levels, code):
 def test_a_line_between_the_rails_fails(levels, side):
     with pytest.raises(MeasureError):
         calibrate.decoded(found(levels, side), 1.8)
+
+
+# COMMAND LINE
+
+def test_no_arguments_give_the_ci_step():
+    assert calibrate.arguments([]) == (calibrate.SENSOR_STEP, False)
+
+
+@pytest.mark.parametrize("words, step", [(["record", "-100"], -100e-15), (["record", "200"], 200e-15),
+                                         (["record", "0"], 0.0)])
+def test_record_takes_its_step_in_femtofarads(words, step):
+    found, record = calibrate.arguments(words)
+    assert record and found == pytest.approx(step, abs=1e-21)
+
+
+@pytest.mark.parametrize("words", [["record"], ["record", "x"], ["record", "300"], ["record", "nan"],
+                                   ["-200"], ["record", "-100", "0"]])
+def test_a_garbled_command_line_fails(words):
+    with pytest.raises(SystemExit):
+        calibrate.arguments(words)
