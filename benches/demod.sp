@@ -37,10 +37,10 @@ RINPFAST SOURCEPFAST INPFAST 100k
 RINNFAST SOURCENFAST INNFAST 100k
 
 * DEMODULATORS AND LOADS
-Xdemod0 VDD0 0 CAR0 0 INP0 INN0 OUTP0 OUTN0 CK0 talc_demod
-Xdemod100 VDD100 0 CAR100 0 INP100 INN100 OUTP100 OUTN100 CK100 talc_demod
-Xdemod200 VDD200 0 CAR200 0 INP200 INN200 OUTP200 OUTN200 CK200 talc_demod
-XdemodFAST VDDFAST 0 CARFAST VDDFAST INPFAST INNFAST OUTPFAST OUTNFAST CKFAST talc_demod
+Xdemod0 VDD0 0 CAR0 0 INP0 INN0 OUTP0 OUTN0 CK0 0 talc_demod
+Xdemod100 VDD100 0 CAR100 0 INP100 INN100 OUTP100 OUTN100 CK100 0 talc_demod
+Xdemod200 VDD200 0 CAR200 0 INP200 INN200 OUTP200 OUTN200 CK200 0 talc_demod
+XdemodFAST VDDFAST 0 CARFAST VDDFAST INPFAST INNFAST OUTPFAST OUTNFAST CKFAST 0 talc_demod
 CLP0 OUTP0 0 2p
 CLN0 OUTN0 0 2p
 CLP100 OUTP100 0 2p

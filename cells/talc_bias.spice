@@ -1,9 +1,10 @@
-.subckt talc_bias VDD VSS IREF VCN VCP VBN VBQ
+.subckt talc_bias VDD VSS IREF VCN VCP VBN VBQ PD
 
 * REFERENCE DIODE
 Xdiode IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one core tail unit, so VBN gives 1 uA a unit
 * The strap keeps the diode on its own pin. VBN carries only gate current, so it sits at the IREF level.
-Xstrap IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; short strap, the VBN line stays well damped
+Xstrap IREF strap VSS sky130_fd_pr__res_high_po w=0.35 l=10 ; short strap, the VBN line stays well damped
+Xbreak strap pdbar VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt and wide, conducts early in a supply ramp; far below the strap's 9 kOhm
 
 * Q SOURCE BIAS
 Xqsink VBQ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; unit copy, 1 uA
@@ -38,6 +39,17 @@ Xcomp VCN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; dominant pole, about 4 pF
 * A netlist cannot join two ports, so VCP is held at VSS by a short poly strap. It carries no DC current.
 Xtie VCP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2 ; short strap
 
+* POWER-DOWN
+* PD breaks the strap and pulls VBN to VSS, which turns off both tails, the Q sink and the servo, while the
+* diode keeps sinking IREF. VBQ is parked at VDD, which turns off the Q sources. VCN is parked at VDD too
+* rather than left to leakage. With the stage outputs parked high, VDD gives the feedback gates the
+* smallest step at wake-up at tt and at the hot corners.
+Xpowerdownn pdbar PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
+Xpowerdownp pdbar PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum length, so the strap switch turns on early in a supply ramp
+Xparkvbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little of the diode's 1 uA at 105 C
+Xparkvbq VBQ pdbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little into VBQ at 105 C
+Xparkvcn VCN pdbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little into VCN at 105 C
+
 * WIRE LOADS
 CWCOMMON common VSS 5f
 CWFOOT foot VSS 5f
@@ -45,5 +57,7 @@ CWSENSE sense VSS 5f
 CWREFERENCE reference VSS 5f
 CWTAIL tail VSS 5f
 CWMIRROR mirror VSS 5f
+CWSTRAP strap VSS 5f
+CWPDBAR pdbar VSS 5f
 
 .ends talc_bias

@@ -372,8 +372,15 @@ Worked by hand through the plan's self-calibration section, and one case (G1) on
    * - F5
      - Power-down leaves currents on and parks nodes where they conduct.
      - medium
-     - Not built yet: comes with the power-down mode (listed in ``signoff/pending``).
-     - none yet
+     - PD breaks the reference diode's strap to VBN and pulls VBN to VSS, which turns off both
+       tails, the Q sink and the servo, while the diode keeps sinking IREF. VBQ and VCN are parked
+       at VDD, the demodulator's divider is opened at its top, and its clock is stopped, so the
+       logic holds its code. The drawn core has no switches of its own: its stage gates and
+       outputs rest 0.3 to 0.6 V below VDD, where the inverter PMOS carries only leakage
+       (``core_park`` in ``signoff/pending``).
+     - ``pd_current`` at tt (1.4 nA, 380 nA at ff_hot, mostly the calibration block's
+       minimum-length gates); ``wake`` and ``wake_readout`` at five corners; the latter misses at
+       ss_cold (−1.04 % FS) and stands in ``signoff/pending``
    * - F6
      - CALDONE rises before the read-out is valid: left at the scan's last state, the output is
        about 408 mV from the read-out at tt.

@@ -272,3 +272,15 @@ real outputs and keeps the larger, so it is right where the sweep is wrong.
 The bench now also reads the transient output at the codes around the sweep's peak
 (``cal_readout_ratio``); ``cal_gain_ratio`` keeps the sweep's figure and stands in
 ``signoff/pending`` where it misses.
+
+Read-out late after wake-up at ss_cold
+--------------------------------------
+
+The first cut of power-down parks VCN, VBQ and the demodulator at VDD or VSS and stops the clock,
+but has no switches in the drawn core, whose stage gates and outputs rest where the inverter PMOS
+carries only the tail's leakage. At ss_cold the feedback segments' gates then start 0.3 to 0.45 V
+from their operating point and settle through their 4 MΩ dividers with about 25 µs, and the
+read-out 150 µs after PD falls is 1.04 % FS short of a twin that never powers down (−3.0 % at
+130 µs, −0.22 % at 180 µs). A run with the demodulator kept powered gave the same outputs, so the
+demodulator's parking is not the cause. The row ``wake_readout`` stands in ``signoff/pending``;
+park switches on the segment gates come with the core's next drawing.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from talc import bench, measure, model, spice
+from talc import bench, demodnoise, measure, model, spice
 
 OMEGA = 2 * math.pi * bench.CARRIER_HZ
 PORTS = ("sense", "gate1", "output1", "gate2", "output2")
@@ -157,7 +157,7 @@ VCAR CARS 0 {bench.CARRIER_V}
 RCAR CARS CAR 1k
 VINP INP 0 dc {vdd / 2:.4g} ac 1
 VINN INN 0 dc {vdd / 2:.4g} ac 1 180
-XDEMOD VDD 0 CAR 0 INP INN OUTP OUTN CK talc_demod
+XDEMOD VDD 0 CAR 0 INP INN OUTP OUTN CK 0 talc_demod
 CLP OUTP 0 2p
 CLN OUTN 0 2p"""
     control = f"""set wr_singlescale
@@ -174,8 +174,8 @@ wrdata demodulator.txt real(i(VINP)) imag(i(VINP)) real(coupled) imag(coupled)""
 
 
 def noise_densities(folder, code):
-    """Differential output noise of each stage at 500 kHz, and the demodulator's at 1 kHz with its
-    switches held in one state (an estimate: ngspice has no periodic noise analysis)."""
+    """Differential output noise of each stage at 500 kHz, and the demodulator's at 1 kHz with each
+    source taken where the switches put it (talc.demodnoise; ngspice has no periodic noise analysis)."""
     output1 = bench.core_net("o1")
     control = f"""set wr_singlescale
 noise v({output1}p, {output1}n) VCAR lin 3 499k 501k
@@ -184,15 +184,15 @@ wrdata noise_output1.txt onoise_spectrum
 noise v(xtalc.aoutp, xtalc.aoutn) VCAR lin 3 499k 501k
 setplot noise3
 wrdata noise_output2.txt onoise_spectrum
-noise v(outp, outn) VCAR lin 3 900 1100
-setplot noise5
-wrdata noise_demodulator.txt onoise_spectrum"""
+{demodnoise.control(2)}"""
     body = ".options sparse\n" + bench.circuit(100e-15, code, bench.QTRIM_NOMINAL, "ac")
     spice.run(bench.deck("model noise", body, control), folder, "noise")
     densities = {}
-    for name, frequency in (("output1", bench.CARRIER_HZ), ("output2", bench.CARRIER_HZ), ("demodulator", 1e3)):
+    for name in ("output1", "output2"):
         table = spice.read_table(Path(folder) / f"noise_{name}.txt", 2)
-        densities[name] = float(np.interp(frequency, table[:, 0], table[:, 1]))
+        densities[name] = float(np.interp(bench.CARRIER_HZ, table[:, 0], table[:, 1]))
+    _, groups = demodnoise.read(folder)
+    densities["demodulator"] = math.sqrt(sum(groups.values()))
     return densities
 
 

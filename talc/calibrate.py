@@ -95,7 +95,7 @@ IREF REFS IREF 1u
 {code_lines(codes, vdd)}
 VFAST FAST 0 {{vdd}}
 XTALC VDD 0 CAR CARB SNSP SNSN IREF W3 W2 W1 W0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
-+ 0 0 0 FAST 0 0 COMP CLK talc"""
++ 0 0 0 FAST 0 0 COMP CLK 0 talc"""
     lines = ["save outp outn", f"tran 20n {len(codes) * slot:.6g} 0 20n", "let out = v(outp) - v(outn)"]
     for index in range(len(codes)):
         start = index * slot + CODE_SETTLE
@@ -129,7 +129,7 @@ IREF REFS IREF 1u
 VRSTN RSTN 0 pwl(0 0 {RESET_END - 1e-9:.6g} 0 {RESET_END:.6g} {vdd})
 VCALEN CALEN 0 {vdd}
 XTOP VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
-+ RSTN CALEN CALDONE talc_top"""
++ RSTN CALEN CALDONE 0 talc_top"""
 
 
 def transient(folder, vdd, dcap):

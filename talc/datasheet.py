@@ -18,6 +18,10 @@ from talc import agreement, measure, model, records  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = {"talc": ("signoff/talc.limits.toml", "signoff/talc.toml"), "core": ("signoff/core.toml",)}
 PARAMETERS = "runs/model_parameters.json"
+CALIBRATION = "runs/calibration.txt"
+STEPS = {"cal_m200": -200, "cal_m100": -100, "cal_0": 0, "cal_p200": 200}
+CALIBRATION_FIGURES = ("cal_code", "cal_side", "best_code", "cal_readout_ratio", "cal_gain_ratio", "cal_f0_error_pct",
+                       "cal_time_us", "cal_done_error_pct", "span_cal_mv", "span_code7_mv", "span_best_mv")
 PLOT_SIZE = (5.2, 3.2)
 
 PORTS = [
@@ -27,9 +31,13 @@ PORTS = [
     ("CARB", "input", "carrier complement, drives the baseline MIMs' bottom plates"),
     ("SNSP, SNSN", "analog", "sense nodes, one sensor electrode each"),
     ("IREF", "input", "1 uA reference current into the bias"),
-    ("FTRIM3 to FTRIM0", "input", "centre-frequency trim, static, high adds capacitance"),
+    ("FTRIM3 to FTRIM0", "input", "centre-frequency trim, static, high adds capacitance, used while CALEN is low"),
     ("QTRIM2 to QTRIM0", "input", "Q code, static, 4 nominal and 7 highest"),
     ("OUTP, OUTN", "output", "demodulated output, differential, DC proportional to the capacitance step"),
+    ("RSTN", "input", "logic reset, active low; a calibration starts when it rises with CALEN high"),
+    ("CALEN", "input", "high runs the core on the calibration's code, low on FTRIM3 to FTRIM0"),
+    ("CALDONE", "output", "high once the calibrated code is loaded and the read-out has settled at it"),
+    ("PD", "input", "power-down, active high; the logic keeps its code"),
 ]
 
 CONDITIONS = [
@@ -46,8 +54,19 @@ SOURCES = {
     "model_gain": "model against the extracted core",
     "demod_gain": "schematic (demodulator alone)",
     "core_gain": "extracted core, schematic bias and demodulator (core.toml)",
+    "cal_idle_power": "schematic (calibration block alone)",
+    "cal_decisions": "schematic (calibration block alone)",
+    "cal_droop": "schematic (calibration block alone)",
+    "calctl_failures": "RTL in Icarus, model's tables",
+    "reset_unknown": "RTL in Icarus",
+    "calctl_drc": "routed logic (OpenROAD, sky130hd)",
+    "calctl_setup_slow": "routed logic (OpenROAD, sky130hd)",
+    "calctl_hold_slow": "routed logic (OpenROAD, sky130hd)",
+    "calctl_setup_fast": "routed logic (OpenROAD, sky130hd)",
+    "calctl_hold_fast": "routed logic (OpenROAD, sky130hd)",
+    "calctl_unrouted": "routed logic (OpenROAD, sky130hd)",
 }
-WHOLE = "extracted core, schematic bias and demodulator"
+WHOLE = "extracted core, schematic bias, demodulator and calibration block"
 
 
 class DatasheetError(RuntimeError):
@@ -95,6 +114,31 @@ def parameters():
     return text["corners"], text["generated"]
 
 
+def calibration_record(text):
+    """(sensor step in fF, corner) -> figures, from the bench lines of make calibration's record. A bench
+    that failed at a corner is kept with its message."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(cal_\w+) (\w+): (.*)$", line)
+        if not match or match.group(1) not in STEPS:
+            continue
+        key = (STEPS[match.group(1)], match.group(2))
+        figures = {}
+        for pair in match.group(3).split(", "):
+            name, _, value = pair.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise DatasheetError(f"{CALIBRATION}: unreadable figure '{pair}'") from None
+        missing = [name for name in CALIBRATION_FIGURES if name not in figures]
+        if missing:
+            raise DatasheetError(f"{CALIBRATION}: {match.group(1)} {match.group(2)} lacks {', '.join(missing)}")
+        found[key] = figures
+    if not found:
+        raise DatasheetError(f"{CALIBRATION} holds no calibration")
+    return found
+
+
 # TABLES
 
 def limit(row):
@@ -135,6 +179,20 @@ def row_table(found):
         source = SOURCES.get(row["name"], WHOLE)
         lines.append(f"| {name} | {limit(row)} | " + " | ".join(cell(figures.get(c, [])) for c in records.CORNERS)
                      + f" | {source} |")
+    return "\n".join(lines)
+
+
+def calibration_table(record):
+    lines = ["| ΔC (fF) | Corner | Code, side | Best-f0 code | Output ratio, transient | Sensitivity ratio, AC "
+             "| f0 error (%) | Time (µs) | At CALDONE (% FS) | Span at calibrated code, code 7, best-f0 code (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (step, corner), found in sorted(record.items()):
+        side = "SNSN" if found["cal_side"] else "SNSP"
+        lines.append(f"| {step:+d} | {corner} | {found['cal_code']:.0f}, {side} | {found['best_code']:.0f} "
+                     f"| {found['cal_readout_ratio']:.3f} | {found['cal_gain_ratio']:.3f} "
+                     f"| {found['cal_f0_error_pct']:.2f} | {found['cal_time_us']:.0f} "
+                     f"| {found['cal_done_error_pct']:.2f} | {found['span_cal_mv']:.0f}, "
+                     f"{found['span_code7_mv']:.0f}, {found['span_best_mv']:.0f} |")
     return "\n".join(lines)
 
 
@@ -188,7 +246,8 @@ def resolution_text(tables, found):
              + " and ".join(f"{floors[c][1] * 1e9:.1f} nV/rtHz at {c}" for c in records.NOISE_CORNERS)
              + ". Noise near the carrier lands at baseband, so the smallest step goes with the root of the "
                "bandwidth after the demodulator. The demodulator's own noise is an estimate from .noise "
-               "with its switches held in one state, because ngspice has no periodic noise analysis.",
+               "with its switches held, each source taken where the switches put it, because ngspice has no "
+               "periodic noise analysis.",
              "",
              "| Bandwidth (Hz) | " + " | ".join(f"{c}, amplifier (aF rms) | {c}, total (aF rms)"
                                              for c in records.NOISE_CORNERS) + " |",
@@ -285,6 +344,10 @@ def document():
     plot_transfer(outputs)
     plot_resolution(resolutions)
     plot_temperature(drifts, codes)
+    record = calibration_record(need(CALIBRATION).read_text())
+    recorded = re.search(r"on (\d{4}-\d{2}-\d{2})", need(CALIBRATION).read_text())
+    if not recorded:
+        raise DatasheetError(f"{CALIBRATION} does not say when it was made")
     tt = model.chain_at(tables["tt"])
     slope = model.slope(tt) * 1e-15 * 1e3
     made = re.search(r"on (\d{4}-\d{2}-\d{2})", generated)
@@ -362,9 +425,35 @@ Stage values at tt, half circuit, best trim code:
 
 ![Centre frequency and best code against temperature](temperature.png)
 
+## Calibration
+
+With CALEN high, a rising RSTN starts a calibration. The logic scans the 16 FTRIM codes with a 100 fF
+test capacitor driven on SNSP and then on SNSN, keeps the code and side of the largest demodulated
+output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
+settled at it. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+ΔC = -200 fF. The record below is `{CALIBRATION}`, written by `make calibration` on
+{recorded.group(1)} (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
+code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a
+transient. The sensitivity ratio is the same from the AC sweep's in-phase estimate, which ranks the two
+best codes differently from the transient at the slow corners. The spans are read with the calibration's
+filter, whose DC gain is the read-out's.
+
+{calibration_table(record)}
+
+## Power-down
+
+PD high turns off the servo, both stage tails, the Q sources, the calibration's latch and the
+demodulator's re-bias divider, and stops the demodulator's clock. The reference diode keeps sinking
+IREF, which its own supply feeds. The rows `pd_current`, `wake` and `wake_readout` above give the VDD
+current with PD high and the carrier running, the time from PD falling until the bias nodes and the
+stages' output common mode settle within 10 mV, and the read-out 150 µs after PD falls against a plain
+read-out.
+
 ## Layout
 
 ![Drawn core](talc_core.png)
+
+![Calibration logic, routed by the stock OpenROAD flow](talc_calctl.png)
 """
 
 

@@ -106,7 +106,8 @@ def resolution(tables):
     floors = {corner: noise_floor(tables[corner]) for corner in NOISE_CORNERS}
     lines = [header("Differential capacitance step in aF rms. The amplifier's noise is referred to the sense "
                     "nodes by the\nmodel's gain; the demodulator's own baseband noise is an estimate from "
-                    ".noise with its switches\nheld in one state, because ngspice has no periodic noise analysis.")]
+                    ".noise with its switches\nheld, each source taken where the switches put it, because ngspice has no\n"
+                    "periodic noise analysis.")]
     for corner, (_, density, demodulator) in floors.items():
         lines.append(f"{corner}: {density * 1e9:.1f} nV/rtHz at the sense nodes, "
                      f"{demodulator * 1e9:.0f} nV/rtHz at the demodulator's output")

@@ -83,3 +83,29 @@ def test_drawn_core_carries_no_wire_loads():
     for path in drawn:
         loads = [line for line in statements(path) if line.upper().startswith("C")]
         assert not loads, f"{path.name} is drawn, so extraction gives its wiring: {loads}"
+
+
+def ports():
+    """Port lists of the cells' subcircuits."""
+    found = {}
+    for path in CELLS.glob("*.spice"):
+        for line in statements(path):
+            fields = line.split()
+            if fields[0].lower() == ".subckt":
+                found[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    return found
+
+
+def test_instances_match_their_ports():
+    known = ports()
+    for path in CELLS.glob("*.spice"):
+        for line in statements(path):
+            fields = [field for field in line.split() if "=" not in field]
+            if fields[0][0].upper() == "X" and fields[-1] in known:
+                assert len(fields) - 2 == len(known[fields[-1]]), f"{path.name}: {line}"
+
+
+def test_power_down_is_the_last_pin_of_the_top_levels():
+    known = ports()
+    for name in ("talc", "talc_top", "talc_bias", "talc_demod"):
+        assert known[name][-1] == "PD", name

@@ -16,6 +16,7 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
                                                 │                            │ CLK, COMP    ▲ TESTP TESTN SIDE
                                                 │                            ▼              │ FAST SAMPLE STROBE
  RSTN, CALEN, FTRIM3..0 (user) ─────────► talc_calctl (RTL): code = CALEN ? found : FTRIM ──┘ ──► CALDONE
+ PD ──► talc_bias (strap broken, VBN to VSS, VBQ and VCN to VDD), talc_demod (divider open, clock stopped)
 ```
 
 ## Design
@@ -39,12 +40,12 @@ The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered c
 | Block | File | Ports |
 |---|---|---|
 | talc_core | `cells/talc_core.spice` (with `rmc_stage1`, `rmc_stage2`, `rmc_ftrim`, `rmc_feedback`) | VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3..0 QTRIM2..0 AOUTP AOUTN |
-| talc_bias | `cells/talc_bias.spice` | VDD VSS IREF VCN VCP VBN VBQ |
-| talc_demod | `cells/talc_demod.spice` | VDD VSS CAR FAST INP INN OUTP OUTN CK |
+| talc_bias | `cells/talc_bias.spice` | VDD VSS IREF VCN VCP VBN VBQ PD |
+| talc_demod | `cells/talc_demod.spice` | VDD VSS CAR FAST INP INN OUTP OUTN CK PD |
 | talc_cal | `cells/talc_cal.spice` | VDD VSS CAR CK SNSP SNSN OUTP OUTN VBQ TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK |
-| talc (analog top) | `cells/talc.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK |
+| talc (analog top) | `cells/talc.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK PD |
 | talc_calctl (logic) | `rtl/talc_calctl.sv` | clk rstn calen comp ftrim[3:0] code[3:0] testp testn side fast sample strobe caldone |
-| talc_top (the IP) | `cells/talc_top.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN RSTN CALEN CALDONE |
+| talc_top (the IP) | `cells/talc_top.spice` | VDD VSS CAR CARB SNSP SNSN IREF FTRIM3..0 QTRIM2..0 OUTP OUTN RSTN CALEN CALDONE PD |
 
 | talc_top pin | Use |
 |---|---|
@@ -53,6 +54,7 @@ The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered c
 | RSTN | logic reset, active low; a calibration starts when it rises with CALEN high |
 | CALEN | 1: the core runs on the calibration's code; 0: on FTRIM3..0 |
 | CALDONE | high once the found code is loaded and the read-out has settled at it |
+| PD | power-down, active high; raise it only with CALDONE high or CALEN low, since it pauses a calibration |
 
 | talc control line | Read-out level | Use in calibration |
 |---|---|---|
@@ -62,7 +64,11 @@ The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered c
 | SAMPLE | VSS | the hold takes the present reading |
 | STROBE | VSS | the latch decides; COMP holds its answer until the next strobe |
 
-The read-out benches instantiate `talc` with these lines at VSS, since no logic acts during a read-out. The calibration bench instantiates `talc_top`, whose logic runs in Icarus inside the ngspice transient through `d_cosim` (`benches/talc_calctl.spice`).
+The read-out benches instantiate `talc` with these lines and PD at VSS, since no logic acts during a read-out. The calibration bench instantiates `talc_top`, whose logic runs in Icarus inside the ngspice transient through `d_cosim` (`benches/talc_calctl.spice`).
+
+### Power-down
+
+PD high breaks the strap from the reference diode to VBN and pulls VBN to VSS, so both stage tails, the Q sink and the servo turn off while the diode keeps sinking IREF. VBQ and VCN are parked at VDD, which turns off the Q sources and the calibration block's comparator and follower. The demodulator's re-bias divider is opened at its top, and its clock input becomes a NAND with the complement of PD, so CK and the logic's CLK stop and the logic keeps its code. The core has no switches of its own. Its stage gates and outputs rest 0.3 to 0.6 V below VDD, where each inverter's PMOS, diode-connected through the feedback, carries only the tail's leakage. IREF keeps flowing from its own supply and is reported apart.
 
 ## Results
 
@@ -135,6 +141,20 @@ Four planted faults are checked by every sign-off run. The two capacitors of eve
 
 On the schematic the trim spans 1.96 to 1.98 times in frequency with steps of 6.6 to 6.9 %. On the extracted core the five corners land on codes 3 (ss_hot) to 13 (ff_cold), because the drawn MIMs of the gate and output nodes leave room for the capacitance that the layout adds. The span was not measured again on the extracted core.
 
+### Calibration logic
+
+The logic is synthesised, placed and routed by the stock OpenROAD flow (`flow/run.sh`, platform sky130hd), which `make flow` runs into `build/flow` and the `flow` bench runs on every sign-off. The clock is constrained at 100 ns, twenty times the carrier's rate, with a 5 % derate, and each corner's slack is taken with only that corner's Liberty loaded. The figures below come from `signoff sim signoff/talc.toml flow` on 2026-12-24.
+
+| Item | Figure |
+|---|---|
+| Cells, routed (with taps, buffers and the hold buffer, without fill) | 271, 1818 µm² |
+| Die | 64.4 × 64.4 µm |
+| DRC violations, unrouted nets | 0, 0 |
+| Setup and hold slack, slow Liberty (ss 100 °C 1.60 V) | 27.6 and 0.68 ns |
+| Setup and hold slack, fast Liberty (ff −40 °C 1.95 V) | 29.0 and 0.19 ns |
+
+![The routed calibration logic](doc/talc_calctl.png)
+
 ## Use
 
 ```
@@ -142,9 +162,9 @@ make readout     # the transfer curve at tt, as a table
 make check       # the unit tests, then signoff run on each configuration in signoff/
 ```
 
-Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`, `make records` the model's records, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make records`. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
+Both targets first draw the core (`make layout`) and install the Python packages in `requirements.txt` into a virtual environment under `build/`, from which every Python step runs, the command benches included. `make mismatch` records the mismatch runs beyond CI's in `runs/mismatch.txt`, `make records` the model's records, and `make datasheet` writes `doc/datasheet.md` and its plots from the last `make signoff` and `make records`. `make calibration` records the calibration at four sensor steps over the corners and at −200 fF over temperature in `runs/calibration.txt`, and `make flow` runs the logic's flow and redraws its picture. `make sim BENCH=tune CORNER=ss_cold` runs one bench at one corner.
 
-The project needs ngspice (with its `d_cosim` code model and Icarus library), Icarus Verilog 13, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
+The project needs ngspice (with its `d_cosim` code model and Icarus library), Icarus Verilog 13, Yosys and OpenROAD with the stock flow at `$FLOW_HOME`, Magic, the SKY130 kit under `$PDK_ROOT` and the sign-off tool `signoff`, which judges every row of `signoff/talc.toml` at all five corners and the drawn core's DRC, LVS and extraction in `signoff/core.toml`. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. `make plot` also needs KLayout's Python module in `$PYTHON_EXE`.
 
 ## Layout of the repository
 
@@ -152,10 +172,11 @@ The project needs ngspice (with its `d_cosim` code model and Icarus library), Ic
 |---|---|
 | `cells/` | the subcircuits |
 | `benches/` | plain ngspice decks, the shared fixture with the sensor model, the logic's co-simulation wrapper, and its SystemVerilog testbenches with the model's tables |
-| `talc/` | measurement code, the model, the command benches `tune`, `readout`, `offset`, `cmrr`, `core`, `model` (`agreement.py`), `calibrate`, and `calctl` and `reset` (`logic.py`), the post scripts of the `ring` and `startup` benches, and the generators of the records, the logic's tables (`caltables.py`) and the datasheet |
+| `talc/` | measurement code, the model, the command benches `tune`, `readout`, `offset`, `cmrr`, `core`, `model` (`agreement.py`), `calibrate`, `calctl` and `reset` (`logic.py`), and `flow`, the post scripts of the `ring` and `startup` benches, and the generators of the records, the logic's tables (`caltables.py`) and the datasheet |
 | `layout/` | the Magic script that draws the core, and the plot of its GDS |
 | `signoff/` | the configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | `rtl/` | the calibration logic |
+| `flow/` | the stock OpenROAD flow's settings and constraints for the logic, its timing script and the plot of its GDS |
 | `tests/` | unit tests of the measurement code and of the netlists, with their inputs in `tests/cases/`, and the planted faults |
-| `doc/` | the generated datasheet with its plots, the model's notes, the design review table, the design failures and the layout plot |
+| `doc/` | the generated datasheet with its plots, the model's notes, the design review table, the design failures and the plots of the drawn core and the routed logic |
 | `runs/` | records of runs too long for CI, with the configurations that made them |
