@@ -270,8 +270,10 @@ temperature's best code, and the model at every code over the corners and temper
      - A self-calibration mode: ``talc_cal`` and the logic ``rtl/talc_calctl.sv`` scan the 16
        codes with a test capacitor and load the code of the largest demodulated output.
      - ``calibrate`` at five corners: codes 7, 5, 3, 13 and 9 at tt, ss_cold, ss_hot, ff_cold and
-       ff_hot, each the tune bench's best-f0 code there. The record over temperature comes with
-       ``make calibration``, not built yet (listed in ``signoff/pending``).
+       ff_hot, each the tune bench's best-f0 code there. ``make calibration``
+       (``runs/calibration.txt``) at tt from −40 to 105 °C: codes 8, 8, 6 and 5 at −40, −15, 75
+       and 105 °C, with spans of 546, 521, 441 and 424 mV against 482, 499, 392 and 281 mV at
+       code 7.
    * - E2
      - The read-out is not at its most sensitive code: at the best-f0 code the stage-2 output
        lags the carrier by 22 to 38° at the demodulator, and the code of largest demodulated
@@ -345,8 +347,8 @@ Worked by hand through the plan's self-calibration section, and one case (G1) on
        direction (OUTP − OUTN, then OUTN − OUTP), and the best over both passes is kept.
      - ``calibrate`` at ΔC = −200 fF at five corners in CI, which needs the SNSN pass
        and takes it at every corner; the ``calctl`` testbench's tables at −200, −100, 0 and +200 fF at five
-       corners, and the planted ``side_read_snsp`` fault, which it catches. The −100, 0 and
-       +200 fF transistor runs come with ``make calibration``.
+       corners, and the planted ``side_read_snsp`` fault, which it catches. ``make calibration``
+       at −100 fF takes the SNSN pass and the best-f0 code at all five corners.
    * - F2
      - The demodulator's ripple, sampled at a fixed carrier phase, moves with the code: 0.79 %
        at 1 MHz, so neighbouring codes can differ by 0.9 % from ripple alone.
@@ -360,8 +362,8 @@ Worked by hand through the plan's self-calibration section, and one case (G1) on
      - Sensor and test together overdrive the chain when the test capacitor is 130 to 150 fF.
      - medium
      - The test MIMs are 100 fF, so sensor and test make at most 300 fF.
-     - the calibrated code at +200 fF against 0 fF comes with ``make calibration``, not built
-       yet (listed in ``signoff/pending``)
+     - ``make calibration`` (``runs/calibration.txt``): the calibrated code at +200 fF equals
+       that at 0 fF at all five corners
    * - F4
      - Three 2 ms transients a corner do not fit CI.
      - high

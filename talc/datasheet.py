@@ -186,7 +186,10 @@ def calibration_table(record):
     lines = ["| ΔC (fF) | Corner | Code, side | Best-f0 code | Output ratio, transient | Sensitivity ratio, AC "
              "| f0 error (%) | Time (µs) | At CALDONE (% FS) | Span at calibrated code, code 7, best-f0 code (mV) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for (step, corner), found in sorted(record.items()):
+    order = list(records.CORNERS) + ["tt_m40", "tt_m15", "tt_75", "tt_105"]
+    rank = {corner: index for index, corner in enumerate(order)}
+    for (step, corner), found in sorted(record.items(), key=lambda item: (item[0][0], rank.get(item[0][1], len(order)),
+                                                                           item[0][1])):
         side = "SNSN" if found["cal_side"] else "SNSP"
         lines.append(f"| {step:+d} | {corner} | {found['cal_code']:.0f}, {side} | {found['best_code']:.0f} "
                      f"| {found['cal_readout_ratio']:.3f} | {found['cal_gain_ratio']:.3f} "
