@@ -151,12 +151,17 @@ def read_raw(path):
         table = np.array(tokens, dtype=float).reshape(points, count + 1)
     except ValueError as error:
         raise spice.SimulationError(f"{path.name} holds a value that is not a number") from error
-    if not np.all(np.isfinite(table)) or not np.array_equal(table[:, 0], np.arange(points)):
-        raise spice.SimulationError(f"{path.name} holds a value that is not finite or a point out of order")
+    # A generator's part can be 0/0 in the model (the channel part of a switch with no drain
+    # voltage), so only the vectors that are read are checked for finite values.
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise spice.SimulationError(f"{path.name} holds a point out of order")
     vectors = dict(zip(names, table[:, 1:].T))
     if "frequency" not in vectors or len(vectors) != count:
         raise spice.SimulationError(f"{path.name} has no frequency or repeats a name")
-    return vectors.pop("frequency"), vectors
+    frequency = vectors.pop("frequency")
+    if not np.all(np.isfinite(frequency)):
+        raise spice.SimulationError(f"{path.name} holds a frequency that is not finite")
+    return frequency, vectors
 
 
 def _field(lines, label):
@@ -182,9 +187,14 @@ def device_power(vectors):
         if any(name[:index] in names for index, letter in enumerate(name) if letter in "._"):
             continue
         device = pattern.sub("", name).rpartition(".")[0] or pattern.sub("", name)
-        powers[device] = powers.get(device, 0.0) + np.asarray(vectors[name], dtype=float) ** 2
+        density = np.asarray(vectors[name], dtype=float)
+        if not np.all(np.isfinite(density)):
+            raise spice.SimulationError(f"{name} holds a value that is not finite")
+        powers[device] = powers.get(device, 0.0) + density ** 2
     if "onoise_spectrum" in vectors:
         total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+        if not np.all(np.isfinite(total)):
+            raise spice.SimulationError("onoise_spectrum holds a value that is not finite")
         if not np.allclose(sum(powers.values()), total, rtol=0.01, atol=0):
             raise spice.SimulationError("the devices' noise does not add up to onoise_spectrum")
     return powers

@@ -292,3 +292,35 @@ def test_read_raises_on_a_missing_harmonic_run(tmp_path):
     write_runs(tmp_path, skip=9)
     with pytest.raises(SimulationError):
         read(tmp_path)
+
+
+def test_a_part_that_is_not_a_number_is_left_out():
+    vectors = noise_vectors({"xtalc.xdemod.xswppn": [3e-9, 4e-9], "xtalc.xdemod.xrfilterp": [1e-7, 2e-7]})
+    vectors["onoise.m.xtalc.xdemod.xswppn.msky130_fd_pr__nfet_01v8_lvt.id"] = np.array([np.nan, np.nan])
+    powers = device_power(vectors)
+    assert powers["xtalc.xdemod.xswppn"] == pytest.approx([9e-18, 16e-18], rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["onoise.m.xtalc.xdemod.xswppn.msky130_fd_pr__nfet_01v8_lvt", "onoise_spectrum"])
+def test_a_total_that_is_not_a_number_raises(name):
+    vectors = noise_vectors({"xtalc.xdemod.xswppn": [3e-9, 4e-9], "xtalc.xdemod.xrfilterp": [1e-7, 2e-7]})
+    vectors[name] = np.array([np.nan, 4e-9])
+    with pytest.raises(SimulationError):
+        device_power(vectors)
+
+
+def test_a_rawfile_with_a_part_that_is_not_a_number_reads(tmp_path):
+    path = tmp_path / "run.raw"
+    text = raw_text([900.0, 1000.0], {"onoise_spectrum": [3.0, 2.0], "onoise.m.x1.mn.id": [5.0, 6.0]})
+    path.write_text(text.replace("5.000000000000000e+00", "-nan"))
+    _, vectors = read_raw(path)
+    assert np.isnan(vectors["onoise.m.x1.mn.id"][0])
+    assert list(vectors["onoise_spectrum"]) == [3.0, 2.0]
+
+
+def test_a_rawfile_with_a_frequency_that_is_not_a_number_raises(tmp_path):
+    path = tmp_path / "run.raw"
+    text = raw_text([900.0, 1000.0], {"onoise_spectrum": [3.0, 2.0]})
+    path.write_text(text.replace("9.000000000000000e+02", "nan"))
+    with pytest.raises(SimulationError):
+        read_raw(path)
