@@ -72,7 +72,7 @@ PD high breaks the strap from the reference diode to VBN and pulls VBN to VSS, s
 
 ## Results
 
-All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone on 2026-12-23. CI prints every row with its worst corner on every landing.
+All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone on 2026-12-24. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -96,10 +96,14 @@ All figures are from the extracted core: talc_core as drawn by `layout/talc_core
 | Calibration time, RSTN to CALDONE (µs) | 1270 | 1262 | 1246 | 1262 | 1262 | ≤ 2000 (project) |
 | Output at CALDONE less 100 µs later (% FS) | 0.08 | 0.19 | 0.29 | 0.02 | 0.06 | ±1 (project) |
 | Calibration block's read-out power (µW) | 0.026 | 0.018 | 0.029 | 0.037 | 0.548 | ≤ 1 (project) |
+| Demodulator noise over the amplifier's, each source where the switches put it | 0.57 | | 0.65 | | | ≤ 1 (project) |
+| VDD current in power-down, carrier running (nA) | 1.4 | 0.01 | 12.4 | 0.6 | 380 | ≤ 100 at tt (project) |
+| Wake-up, PD falling to bias and common mode within 10 mV (µs) | 55.8 | 63.0 | 41.8 | 57.8 | 21.8 | ≤ 200 (project) |
+| Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.36 | −1.04 | −0.02 | −0.12 | −0.03 | ±1 (project, pending) |
 
 The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
-The calibration keeps the best-f0 code at every corner. A read-out transient at the codes around it (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
+`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches were added; with PD low they move the read-out span at tt by +0.14 %). Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
