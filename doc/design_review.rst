@@ -304,7 +304,7 @@ temperature's best code, and the model at every code over the corners and temper
        was drawn.
      - medium
      - Not done: the tracks and trunks are not yet placed symmetrically about the centre line.
-       The offset row (3.15 mV at tt, limit 5 mV) still holds.
+       The offset row (3.53 mV at tt in the present draw, limit 5 mV) still holds.
      - ``offset`` at tt; the P against N capacitance comparison is not built (listed in
        ``signoff/pending``)
    * - E5

@@ -67,9 +67,11 @@ from AC measurements at the flat core's named nets, not from the stage schematic
   every AC run. Its input admittance is taken off stage 2's output column and given back as the
   load, and the share of its input that reaches the switches scales the demodulated output.
 - **Noise.** ``.noise`` on the whole circuit gives the differential noise at each stage's output at
-  500 kHz, and at the demodulator's output near 1 kHz with its switches held. The model refers
-  them to the sense nodes through its own gain. The demodulator's share is an estimate, because
-  ngspice has no periodic noise analysis.
+  500 kHz, and at the demodulator's output near 1 kHz with its switches held. Each of the
+  demodulator's sources is then taken where the switches put it, as in the tune bench: those
+  behind the switches at 1 kHz, those ahead of them at the carrier's odd harmonics with the square
+  wave's weights. The model refers them to the sense nodes through its own gain. The
+  demodulator's share is an estimate, because ngspice has no periodic noise analysis.
 - **Offset.** The model's offset is the two baseline MIMs' mismatch, from the kit's MIM matching
   coefficient (``sw_mm_cmim``), through the model's slope.
 

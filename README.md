@@ -76,8 +76,8 @@ All figures are from the extracted core: talc_core as drawn by `layout/talc_core
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 478 | 469 | 382 | 592 | 452 | ≥ 200 |
-| Linearity (% FS) | 0.97 | 1.51 | 1.02 | 1.11 | 0.29 | ≤ 2 |
+| Span, +200 fF less −200 fF (mV) | 479 | 470 | 384 | 593 | 453 | ≥ 200 |
+| Linearity (% FS) | 0.97 | 1.50 | 1.02 | 1.10 | 0.31 | ≤ 2 |
 | Gain, sense nodes to stage 2 (dB) | 22.7 | 22.7 | 20.9 | 24.7 | 21.7 | ≥ 20 |
 | Best FTRIM code | 7 | 5 | 3 | 13 | 9 | |
 | Centre frequency error, best code (%) | 0.31 | −0.67 | −0.43 | −0.45 | −0.95 | ±4 |
@@ -85,33 +85,33 @@ All figures are from the extracted core: talc_core as drawn by `layout/talc_core
 | Loaded Q, QTRIM 7 | 4.01 | 4.46 | 4.18 | 4.07 | 3.64 | ≥ 1.15 × QTRIM 4 (project) |
 | Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.008 | 0.002 | ≤ 0.5 |
 | Noise at the sense nodes (nV/√Hz) | 42.5 | | 53.8 | | | ≤ 60 |
-| Supply power with the reference current (µW) | 73.4 | | | | | ≤ 90 |
+| Supply power with the reference current (µW) | 73.5 | | | | | ≤ 90 |
 | Servo phase margin (°) | 132 | 110 | 128 | 136 | 112 | ≥ 45 |
 | Servo replica error (%) | −0.47 | 0.58 | 0.69 | 0.85 | −1.20 | ±2 (project) |
-| Start-up settling (µs) | 105.9 | 101.9 | 145.1 | 81.3 | 142.3 | ≤ 200 |
+| Start-up settling (µs) | 106.7 | 103.7 | 146.1 | 82.0 | 142.3 | ≤ 200 |
 | Stage-1 cross-coupled gate swing at +200 fF (mV) | 33.0 | 37.9 | 36.3 | 31.0 | 29.8 | ≤ 50 (project) |
 | Calibrated FTRIM code and side, ΔC = −200 fF | 7, SNSN | 5, SNSN | 3, SNSN | 13, SNSN | 9, SNSN | |
 | Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | ≥ 0.95 (project) |
-| Calibrated code's sensitivity over the best code's, AC sweep | 0.995 | 0.935 | 0.944 | 0.977 | 0.953 | ≥ 0.95 (project, pending) |
+| Calibrated code's sensitivity over the best code's, AC sweep | 0.995 | 0.935 | 0.945 | 0.977 | 0.953 | ≥ 0.95 (project, pending) |
 | Calibration time, RSTN to CALDONE (µs) | 1270 | 1262 | 1246 | 1262 | 1262 | ≤ 2000 (project) |
-| Output at CALDONE less 100 µs later (% FS) | 0.08 | 0.19 | 0.29 | 0.02 | 0.06 | ±1 (project) |
+| Output at CALDONE less 100 µs later (% FS) | 0.08 | 0.19 | 0.30 | 0.02 | 0.06 | ±1 (project) |
 | Calibration block's read-out power (µW) | 0.026 | 0.018 | 0.029 | 0.037 | 0.548 | ≤ 1 (project) |
 | Demodulator noise over the amplifier's, each source where the switches put it | 0.57 | | 0.65 | | | ≤ 1 (project) |
 | VDD current in power-down, carrier running (nA) | 1.4 | 0.01 | 12.4 | 0.6 | 380 | ≤ 100 at tt (project) |
 | Wake-up, PD falling to bias and common mode within 10 mV (µs) | 55.8 | 63.0 | 41.8 | 57.8 | 21.8 | ≤ 200 (project) |
 | Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.36 | −1.04 | −0.02 | −0.12 | −0.03 | ±1 (project, pending) |
 
-The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
+The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.7 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
 `make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches were added; with PD low they move the read-out span at tt by +0.14 %). Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
-Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 7 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.13 mV (3σ, limit 5 mV) and the CMRR 38.0 dB at its worst sample (limit 35 dB), so both are met there. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.0 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 8 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.53 mV (3σ, limit 5 mV), met, and the CMRR 34.3 dB at its worst sample (limit 35 dB), missed. The samples were drawn again when the bias gained its power-down devices, since each device's draw follows its place in the netlist; the previous draw gave 3.13 mV and 38.0 dB. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ### Model
 
-A Python model of the chain (`talc/model.py`) carries the Rm-C reference's biquad for each stage, loaded by the next block's input admittance, with the sense node as its source. Its parameters come from port runs at the extracted core's named nets in the `model` bench at each corner, which also simulates the transistors' gain in the same run (`doc/model.rst`). The row `model_gain` holds the model's gain at its own f0 within 1 dB of the transistors': it reads +0.10 to +0.13 dB over the five corners (`make records`, 2026-12-23), with the same best code at every corner and f0 within 0.1 kHz. The model carries the records that are too long for CI (`make records`): the transfer curve, the best code and the drift of f0 and gain over temperature, and resolution against the demodulator's bandwidth, all in `runs/`. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is generated from the model, the records and the sign-off run's figures, and marks each figure's source.
+A Python model of the chain (`talc/model.py`) carries the Rm-C reference's biquad for each stage, loaded by the next block's input admittance, with the sense node as its source. Its parameters come from port runs at the extracted core's named nets in the `model` bench at each corner, which also simulates the transistors' gain in the same run (`doc/model.rst`). The row `model_gain` holds the model's gain at its own f0 within 1 dB of the transistors': it reads +0.10 to +0.13 dB over the five corners (`make records`, 2026-12-24), with the same best code at every corner and f0 within 0.1 kHz. The model carries the records that are too long for CI (`make records`): the transfer curve, the best code and the drift of f0 and gain over temperature, and resolution against the demodulator's bandwidth, all in `runs/`. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is generated from the model, the records and the sign-off run's figures, and marks each figure's source.
 
 ## Layout
 
