@@ -9,13 +9,13 @@ import klayout.lay as lay
 SHOWN = {(89, 44), (66, 20), (65, 20), (66, 13), (68, 20), (69, 20), (70, 20), (71, 20), (64, 18), (64, 20)}
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=900, shown=SHOWN):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     properties = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     view.load_layer_props(str(properties))
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
     view.max_hier()
     view.zoom_fit()
     box = view.box()
