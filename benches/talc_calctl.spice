@@ -1,7 +1,7 @@
-.subckt talc_calctl VDD VSS CLK RSTN CALEN COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0 CODE3 CODE2 CODE1 CODE0
+.subckt talc_calctl VDD VSS CLK RSTN CALEN PD COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0 CODE3 CODE2 CODE1 CODE0
 + TESTP TESTN SIDE FAST SAMPLE STROBE CALDONE
-AIN [CLK RSTN CALEN COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0] [DCLK DRSTN DCALEN DCOMP DF3 DF2 DF1 DF0] logic_in
-ALOGIC [DCLK DRSTN DCALEN DCOMP DF3 DF2 DF1 DF0]
+AIN [CLK RSTN CALEN PD COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0] [DCLK DRSTN DCALEN DPD DCOMP DF3 DF2 DF1 DF0] logic_in
+ALOGIC [DCLK DRSTN DCALEN DPD DCOMP DF3 DF2 DF1 DF0]
 + [DC3 DC2 DC1 DC0 DTESTP DTESTN DSIDE DFAST DSAMPLE DSTROBE DCALDONE] logic_rtl
 AOUT [DC3 DC2 DC1 DC0 DTESTP DTESTN DSIDE DFAST DSAMPLE DSTROBE DCALDONE]
 + [CODE3 CODE2 CODE1 CODE0 TESTP TESTN SIDE FAST SAMPLE STROBE CALDONE] logic_out

@@ -7,6 +7,7 @@ module talc_calctl_reset_tb;
   logic       clk = 1'b0;
   logic       rstn;          // driven at time 0, so the reset has an edge
   logic       calen = 1'b1;
+  logic       pd = 1'b0;
   logic       comp = 1'b0;
   logic [3:0] ftrim = 4'b0101;
   logic [3:0] code;
@@ -69,6 +70,15 @@ module talc_calctl_reset_tb;
     end
     if (caldone !== 1'b1)
       $fatal(1, "talc_calctl_reset_tb: no CALDONE after 1000 clocks");
+
+    // power-down before reset, with the clock running on
+    pd = 1'b1;
+    #1 check();
+    repeat (3) begin
+      @(negedge clk);
+      check();
+    end
+    pd = 1'b0;
 
     // reset in the middle of the scan
     rstn = 1'b0;

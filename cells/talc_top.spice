@@ -2,7 +2,7 @@
 + OUTP OUTN RSTN CALEN CALDONE PD
 XTALC VDD VSS CAR CARB SNSP SNSN IREF CODE3 CODE2 CODE1 CODE0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
 + TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK PD talc
-XLOGIC VDD VSS CLK RSTN CALEN COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0 CODE3 CODE2 CODE1 CODE0
+XLOGIC VDD VSS CLK RSTN CALEN PD COMP FTRIM3 FTRIM2 FTRIM1 FTRIM0 CODE3 CODE2 CODE1 CODE0
 + TESTP TESTN SIDE FAST SAMPLE STROBE CALDONE talc_calctl
 
 * WIRE LOADS

@@ -5,11 +5,13 @@ module talc_calctl #(
   parameter int FIRST_SETTLE = 24,  // code 0 of each pass, after the test and read direction change
   parameter int SETTLE = 12,
   parameter int SAMPLE = 4,
-  parameter int DONE = 40           // read-out filter at the found code
+  parameter int DONE = 40,          // read-out filter at the found code
+  parameter int RESUME = 100        // wake-up from power-down, before CALDONE returns
 ) (
   input  logic       clk,
   input  logic       rstn,
   input  logic       calen,
+  input  logic       pd,
   input  logic       comp,
   input  logic [3:0] ftrim,
   output logic [3:0] code,
@@ -22,9 +24,12 @@ module talc_calctl #(
   output logic       caldone
 );
 
-  localparam int WAIT = START > DONE ? START : DONE;
-  localparam int STEP = FIRST_SETTLE > SETTLE ? FIRST_SETTLE : SETTLE;
-  localparam int LONGEST = WAIT > STEP ? (WAIT > SAMPLE ? WAIT : SAMPLE) : (STEP > SAMPLE ? STEP : SAMPLE);
+  function automatic int longer(input int first, input int second);
+    return first > second ? first : second;
+  endfunction
+
+  localparam int LONGEST = longer(longer(longer(START, RESUME), longer(FIRST_SETTLE, SETTLE)),
+                                  longer(SAMPLE, DONE));
   localparam int COUNT_WIDTH = $clog2(LONGEST);
 
   typedef enum logic [1:0] {IDLE, WAKE, SCAN, LOAD} phase_t;
@@ -34,6 +39,7 @@ module talc_calctl #(
   logic [3:0]             trim;   // code on the core while CALEN is high
   logic [3:0]             best;
   logic                   testp_q, testn_q, side_q, fast_q, sample_q, strobe_q, caldone_q;
+  logic                   asleep, slept;
 
   logic first_step, last_code, take;
 
@@ -43,6 +49,18 @@ module talc_calctl #(
   // COMP is valid from about 1 us after the strobe rises, half a period before the edge that
   // takes it, so it needs no synchroniser.
   assign take = first_step || comp;
+
+  // POWER-DOWN FLAG
+  // The clock stops low in power-down, so PD sets the flag without it. Reset sets it too, which
+  // makes the first edge after reset restart a sequence that has not begun.
+  assign asleep = pd || !rstn;
+
+  always_ff @(posedge clk or posedge asleep) begin
+    if (asleep)
+      slept <= 1'b1;
+    else
+      slept <= 1'b0;
+  end
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rstn) begin
@@ -58,8 +76,16 @@ module talc_calctl #(
       sample_q  <= 1'b0;
       strobe_q  <= 1'b0;
       caldone_q <= 1'b0;
-    end else if (!calen) begin
-      phase     <= IDLE;
+    end else if (!calen || slept) begin
+      // After a power-down a finished scan keeps its code and waits for the chain to wake, while
+      // a scan under way starts again, as one does whenever CALEN rises.
+      if (calen && (phase == LOAD || phase == IDLE)) begin
+        phase <= LOAD;
+        count <= COUNT_WIDTH'(RESUME - 1);
+      end else begin
+        phase <= WAKE;
+        count <= COUNT_WIDTH'(START - 1);
+      end
       testp_q   <= 1'b0;
       testn_q   <= 1'b0;
       side_q    <= 1'b0;
@@ -128,15 +154,18 @@ module talc_calctl #(
   end
 
   // OUTPUTS
-  // CALEN also gates the registered lines, so they drop as soon as it falls rather than at the
-  // next carrier edge.
+  // CALEN and the power-down flag also gate the registered lines, so they drop as soon as either
+  // acts rather than at the next carrier edge, which never comes in power-down.
+  logic active;
+  assign active  = calen & !slept;
+
   assign code    = calen ? trim : ftrim;
-  assign testp   = calen & testp_q;
-  assign testn   = calen & testn_q;
-  assign side    = calen & side_q;
-  assign fast    = calen & fast_q;
-  assign sample  = calen & sample_q;
-  assign strobe  = calen & strobe_q;
-  assign caldone = calen & caldone_q;
+  assign testp   = active & testp_q;
+  assign testn   = active & testn_q;
+  assign side    = active & side_q;
+  assign fast    = active & fast_q;
+  assign sample  = active & sample_q;
+  assign strobe  = active & strobe_q;
+  assign caldone = active & caldone_q;
 
 endmodule

@@ -15,6 +15,9 @@ AVERAGE = 10 * bench.PERIOD
 FULL_SCALE_F = 400e-15
 SET_ONCE_CODE = 7   # the tune bench's best code at tt and 27 C, as a part trimmed once would keep
 CARRIER_FUNDAMENTAL = 4 / np.pi * bench.CARRIER_V / 2
+# power-down pulse in the SNSP pass, near code 14 at tt, and long enough for the bias to collapse
+PULSE_START = RESET_END + 600e-6
+PULSE_LENGTH = 40e-6
 # the wrapper first, so that its timescale reaches the RTL
 RTL = ("benches/talc_calctl_cosim.sv", "rtl/talc_calctl.sv")
 LOGIC = "talc_calctl_cosim"
@@ -116,10 +119,13 @@ def compile_logic(folder):
         raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def top_circuit(vdd, dcap):
+def top_circuit(vdd, dcap, pulse=False):
     """The whole circuit as a user instantiates it, with the sensor of the bench's fixture, reset
-    released at RESET_END with CALEN high."""
+    released at RESET_END with CALEN high, and PD low or pulsed in the scan."""
     names = " ".join(f"ft{bit}=0" for bit in range(4)) + " qt2=1 qt1=0 qt0=0"
+    end = PULSE_START + PULSE_LENGTH
+    power = (f"VPD PD 0 pwl(0 0 {PULSE_START:.6g} 0 {PULSE_START + 10e-9:.6g} {vdd} {end:.6g} {vdd} "
+             f"{end + 10e-9:.6g} 0)" if pulse else "VPD PD 0 0")
     return f""".param dcap={dcap:.6g} {names}
 .include {bench.ROOT / 'benches' / 'sensor.spice'}
 VDD VDD 0 {{vdd}}
@@ -128,15 +134,18 @@ IREF REFS IREF 1u
 {bench.carrier("pulse")}
 VRSTN RSTN 0 pwl(0 0 {RESET_END - 1e-9:.6g} 0 {RESET_END:.6g} {vdd})
 VCALEN CALEN 0 {vdd}
+{power}
 XTOP VDD 0 CAR CARB SNSP SNSN IREF FTRIM3 FTRIM2 FTRIM1 FTRIM0 QTRIM2 QTRIM1 QTRIM0 OUTP OUTN
-+ RSTN CALEN CALDONE 0 talc_top"""
++ RSTN CALEN CALDONE PD talc_top"""
 
 
-def transient(folder, vdd, dcap):
-    """One calibration from reset to 100 us past CALDONE, with the logic co-simulated."""
-    stop = RESET_END + CLOCKS_LONGEST * bench.PERIOD + AFTER_DONE + AVERAGE + 20e-6
+def transient(folder, vdd, dcap, pulse=False):
+    """One calibration from reset to 100 us past CALDONE, with the logic co-simulated; with pulse,
+    PD high for a while in the scan and the calibration's start again after it."""
+    start = PULSE_START + PULSE_LENGTH if pulse else RESET_END
+    stop = start + CLOCKS_LONGEST * bench.PERIOD + AFTER_DONE + AVERAGE + 20e-6
     half = vdd / 2
-    lines = [f"save outp outn caldone xtop.sample xtop.side {' '.join('xtop.' + line for line in LINES)}",
+    lines = [f"save outp outn caldone pd xtop.sample xtop.side {' '.join('xtop.' + line for line in LINES)}",
              f"tran 20n {stop:.6g} 0 20n",
              "let out = v(outp) - v(outn)",
              f"meas tran done when v(caldone)={half:.4g} rise=1",
@@ -151,11 +160,16 @@ def transient(folder, vdd, dcap):
     for line in LINES:
         lines.append(f"meas tran {line}_level find v(xtop.{line}) at=$&late_start")
     names = ["done", "at_done", "later", "last_sample", "side_level"] + [f"{line}_level" for line in LINES]
+    if pulse:
+        lines += [f"meas tran pd_rise when v(pd)={half:.4g} rise=1",
+                  f"meas tran pd_fall when v(pd)={half:.4g} fall=1",
+                  f"meas tran done_before_pd max v(caldone) from=0 to=$&pd_rise"]
+        names += ["pd_rise", "pd_fall", "done_before_pd"]
     lines += [f"echo RESULT {name} $&{name}" for name in names]
-    body = top_circuit(vdd, dcap)
+    body = top_circuit(vdd, dcap, pulse)
     text = bench.deck("calibrate", body, "\n".join(lines),
                       above=("cells/talc_top.spice", "benches/talc_calctl.spice"))
-    log = spice.run(text, folder, "calibrate", minutes=25)
+    log = spice.run(text, folder, "calibrate")
     if re.search(r"mismatched", log, re.IGNORECASE):
         raise spice.SimulationError("the logic's port counts do not match its bridges")
     found = {name: bench.result(log, f"RESULT {name}") for name in names}
@@ -188,28 +202,34 @@ def spans(folder, vdd, codes):
 
 
 def arguments(words):
-    """Sensor step and record mode from the command line: nothing for CI's -200 fF, or
-    'record STEP_FF' for the record, which adds the spans."""
+    """Sensor step and mode from the command line: nothing for CI's -200 fF, 'record STEP_FF' for
+    the record, which adds the spans, or 'pulse' for CI's step with PD pulsed in the scan."""
     if not words:
-        return SENSOR_STEP, False
+        return SENSOR_STEP, "plain"
+    if words == ["pulse"]:
+        return SENSOR_STEP, "pulse"
     if len(words) == 2 and words[0] == "record":
         try:
             step = float(words[1]) * 1e-15
         except ValueError:
             step = None
         if step is not None and np.isfinite(step) and abs(step) <= FULL_SCALE_F / 2:
-            return step, True
-    raise SystemExit(f"usage: python -m talc.calibrate [record STEP_FF], with |STEP_FF| <= 200; got {' '.join(words)}")
+            return step, "record"
+    raise SystemExit("usage: python -m talc.calibrate [record STEP_FF | pulse], with |STEP_FF| <= 200; "
+                     f"got {' '.join(words)}")
 
 
-def calibrate(folder, dcap=SENSOR_STEP, record=False):
+def calibrate(folder, dcap=SENSOR_STEP, mode="plain"):
     vdd = bench.supply()
     responses = bench.sweep_codes(folder, vdd)
     best_code, _, centres = bench.search(responses)
     table = sensitivities(responses)
 
     compile_logic(folder)
-    found = transient(folder, vdd, dcap)
+    pulse = mode == "pulse"
+    found = transient(folder, vdd, dcap, pulse)
+    if pulse and found["done_before_pd"] > vdd / 2:
+        raise measure.MeasureError("CALDONE rose before the power-down pulse, which missed the scan")
     code, side = decoded(found, vdd)
     if centres[code] is None:
         raise measure.MeasureError(f"code {code} has no peak in the sweep")
@@ -231,8 +251,11 @@ def calibrate(folder, dcap=SENSOR_STEP, record=False):
     bench.emit("cal_time_us", 1e6 * (found["done"] - RESET_END))
     bench.emit("cal_done_error_pct", 100 * (found["at_done"] - found["later"]) / span)
     bench.emit("span_estimate_mv", 1e3 * span)
+    if pulse:
+        bench.emit("pd_rise_us", 1e6 * (found["pd_rise"] - RESET_END))
+        bench.emit("cal_restart_us", 1e6 * (found["done"] - found["pd_fall"]))
 
-    if record:
+    if mode == "record":
         measured = spans(folder, vdd, sorted({code, SET_ONCE_CODE, best_code}))
         bench.emit("span_cal_mv", 1e3 * measured[code])
         bench.emit("span_code7_mv", 1e3 * measured[SET_ONCE_CODE])
@@ -240,9 +263,9 @@ def calibrate(folder, dcap=SENSOR_STEP, record=False):
 
 
 if __name__ == "__main__":
-    step, record = arguments(sys.argv[1:])
+    step, mode = arguments(sys.argv[1:])
 
     def calibrate_at_step(folder):
-        calibrate(folder, step, record)
+        calibrate(folder, step, mode)
 
     bench.main(calibrate_at_step)

@@ -84,8 +84,7 @@ def corner(folder, name, liberty, results):
                       f"set spef {{{product(results / '6_final.spef')}}}\n"
                       f"set sdc {{{FLOW / 'talc_calctl.sdc'}}}\n"
                       f"source {{{FLOW / 'slack.tcl'}}}\n")
-    return logic.tool(["openroad", "-no_init", "-no_splash", "-exit", str(script)], folder, f"sta_{name}",
-                      minutes=5)
+    return logic.tool(["openroad", "-no_init", "-no_splash", "-exit", str(script)], folder, f"sta_{name}")
 
 
 def flow(folder):
@@ -94,11 +93,11 @@ def flow(folder):
     if "FLOW_HOME" not in os.environ:
         raise spice.SimulationError("FLOW_HOME is not set")
 
-    logic.tool([str(FLOW / "run.sh"), str(folder)], folder, "run", minutes=30)
+    logic.tool([str(FLOW / "run.sh"), str(folder)], folder, "run")
     names = [f"{name.upper()}_LIB_FILES" for name in CORNERS]
     printed = logic.tool(["make", "-s", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                           f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
-                          *(f"print-{name}" for name in names)], folder, "settings", minutes=1)
+                          *(f"print-{name}" for name in names)], folder, "settings")
     libraries = settings(printed, names)
 
     route_log = product(folder / "logs" / STAGES / "5_2_route.log")

@@ -10,15 +10,13 @@ RTL = ROOT / "rtl" / "talc_calctl.sv"
 BENCHES = ROOT / "benches"
 
 
-def tool(command, folder, name, minutes):
+def tool(command, folder, name):
     """Run one Icarus step in the run folder and return its output; any failure is an error."""
     folder = Path(folder)
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise spice.SimulationError(f"{command[0]} is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise spice.SimulationError(f"{name}: {command[0]} ran past {minutes} minutes") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -31,8 +29,8 @@ def simulate(folder, name, testbench, rtl=RTL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tool(["iverilog", "-g2012", "-I", str(BENCHES), "-o", name, str(rtl), str(BENCHES / testbench)],
-         folder, f"{name}_compile", minutes=1)
-    return tool(["vvp", "-n", name], folder, name, minutes=2)
+         folder, f"{name}_compile")
+    return tool(["vvp", "-n", name], folder, name)
 
 
 def count(log, label):

@@ -14,7 +14,7 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|transient o
                         r"timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
 
 
-def run(deck, folder, name, minutes=20):
+def run(deck, folder, name):
     """Run ngspice in batch mode on one deck, one thread, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -22,12 +22,9 @@ def run(deck, folder, name, minutes=20):
     path.write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

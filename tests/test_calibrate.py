@@ -129,18 +129,22 @@ def test_a_line_between_the_rails_fails(levels, side):
 # COMMAND LINE
 
 def test_no_arguments_give_the_ci_step():
-    assert calibrate.arguments([]) == (calibrate.SENSOR_STEP, False)
+    assert calibrate.arguments([]) == (calibrate.SENSOR_STEP, "plain")
+
+
+def test_pulse_keeps_the_ci_step():
+    assert calibrate.arguments(["pulse"]) == (calibrate.SENSOR_STEP, "pulse")
 
 
 @pytest.mark.parametrize("words, step", [(["record", "-100"], -100e-15), (["record", "200"], 200e-15),
                                          (["record", "0"], 0.0)])
 def test_record_takes_its_step_in_femtofarads(words, step):
-    found, record = calibrate.arguments(words)
-    assert record and found == pytest.approx(step, abs=1e-21)
+    found, mode = calibrate.arguments(words)
+    assert mode == "record" and found == pytest.approx(step, abs=1e-21)
 
 
 @pytest.mark.parametrize("words", [["record"], ["record", "x"], ["record", "300"], ["record", "nan"],
-                                   ["-200"], ["record", "-100", "0"]])
+                                   ["-200"], ["record", "-100", "0"], ["pulse", "-100"], ["record", "pulse"]])
 def test_a_garbled_command_line_fails(words):
     with pytest.raises(SystemExit):
         calibrate.arguments(words)
