@@ -1,10 +1,12 @@
 .subckt talc_cal VDD VSS CAR CK SNSP SNSN OUTP OUTN VBQ TESTP TESTN SIDE FAST SAMPLE STROBE COMP CLK
 
 * CLOCK BUFFER
+* A minimum-length pfet of 0.84 um or wider leaks about 75 nA at ff_hot, ten times the 0.42 um one, so every
+* pfet left off across the supply in power-down is 0.25 long or more, and widened where it must stay fast.
 XCKN ckbar CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps the load on CK small
 XCKP ckbar CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps the load on CK small
 XCLKN CLK ckbar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives a few fF of logic
-XCLKP CLK ckbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; twice the nfet, balances the edges
+XCLKP CLK ckbar VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 0.25 long, leaks little at 105 C; the drive of 0.84/0.15, balances the edges
 
 * CONTROL INVERTERS
 XFASTN fastbar FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static load
@@ -24,13 +26,13 @@ XNANDPT drivebarp TESTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XNANDNT drivebarp TESTP stackp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, off in read-out
 XNANDNC stackp CAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on CAR
 XDRIVEPN drivep drivebarp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, edges of a few ns on 0.1 pF
-XDRIVEPP drivep drivebarp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; twice the nfet, balances the edges
+XDRIVEPP drivep drivebarp VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 0.25 long, leaks little at 105 C; the drive of 0.84/0.15, balances the edges
 XNANDNPC drivebarn CAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the P side
 XNANDNPT drivebarn TESTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the P side
 XNANDNNT drivebarn TESTN stackn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the P side
 XNANDNNC stackn CAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the P side
 XDRIVENN driven drivebarn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the P side
-XDRIVENP driven drivebarn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; as the P side
+XDRIVENP driven drivebarn VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; as the P side
 
 * TEST CAPACITORS
 * Top plates sit on the sense nodes, so the bottom plate's parasitic hangs on the driver.
@@ -87,7 +89,7 @@ XPARK middle samplebar ta VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.121
 
 * LATCH
 * PMOS inputs for the 0.4 V levels. Every node is reset to VSS while STROBE is low, and the tail is off.
-XLATCHTAIL latchtail strobebar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast decision
+XLATCHTAIL latchtail strobebar VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 0.25 long, leaks little at 105 C; the current of 1/0.15, fast decision
 XLATCHINH sideh hold latchtail VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; small, little kickback; its offset is divided by the OTA gain
 XLATCHINA sidea amp latchtail VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; small, little kickback; its offset is divided by the OTA gain
 XLATCHPH latchh latcha sideh VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; minimum length, fast regeneration
@@ -102,15 +104,15 @@ XRESETLA latcha strobebar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * RESULT LATCH
 * latchh rises when amp is above hold, which sets the result. Both stay low in reset, so the result holds.
 XRESULTP1 resultstack latcha VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-XRESULTP2 result resultbar resultstack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XRESULTP2 result resultbar resultstack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
 XRESULTN1 result latcha VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XRESULTN2 result resultbar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XRESULTBARP1 resultbarstack latchh VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
-XRESULTBARP2 resultbar result resultbarstack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XRESULTBARP2 resultbar result resultbarstack VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
 XRESULTBARN1 resultbar latchh VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XRESULTBARN2 resultbar result VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 XCOMPN COMP resultbar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives a few fF of logic
-XCOMPP COMP resultbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 ; twice the nfet, balances the edges
+XCOMPP COMP resultbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C; COMP is taken about 1 us after the strobe
 
 * WIRE LOADS
 CWCKBAR ckbar VSS 5f
