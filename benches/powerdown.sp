@@ -32,10 +32,12 @@ save i(vdd) i(vref) vdd xtalc.vcn xtalc.vbn xtalc.vbq xtalc.ck clk iref
 
 * CURRENT WITH THE CARRIER
 * PD is high through the operating point, so the transient starts in the parked state. The current
-* is averaged over whole periods, in which the charge that the carrier couples into VDD cancels.
-tran 20n 50u 0 20n
-meas tran supply avg i(vdd) from=10u to=50u
-meas tran reference avg i(vref) from=10u to=50u
+* is averaged over whole periods, in which the charge that the carrier couples into VDD cancels. The
+* parked gates drift by about 2 mV over the first 50 us as the carrier pumps them, and that charging
+* current is as large as the leakage at the cold corners, so the average starts at 100 us.
+tran 20n 200u 0 20n
+meas tran supply avg i(vdd) from=100u to=200u
+meas tran reference avg i(vref) from=100u to=200u
 let pd_current_na = -supply * 1e9
 let iref_ua = -reference * 1e6
 echo "pd_current_na = $&pd_current_na"
@@ -46,18 +48,18 @@ let gate1 = (v(xtalc.xcore.xs1_g1p) + v(xtalc.xcore.xs1_g1n)) / 2
 let output1 = (v(xtalc.xcore.o1p) + v(xtalc.xcore.o1n)) / 2
 let gate2 = (v(xtalc.xcore.xs2_g2p) + v(xtalc.xcore.xs2_g2n)) / 2
 let output2 = (v(xtalc.aoutp) + v(xtalc.aoutn)) / 2
-meas tran gate1_level avg gate1 from=10u to=50u
-meas tran output1_level avg output1 from=10u to=50u
-meas tran gate2_level avg gate2 from=10u to=50u
-meas tran output2_level avg output2 from=10u to=50u
-meas tran gate1_start avg gate1 from=10u to=12u
-meas tran gate1_end avg gate1 from=48u to=50u
-meas tran vcn_level avg v(xtalc.vcn) from=10u to=50u
-meas tran vbn_level avg v(xtalc.vbn) from=10u to=50u
-meas tran vbq_level avg v(xtalc.vbq) from=10u to=50u
-meas tran iref_level avg v(iref) from=10u to=50u
-meas tran ck_swing pp v(xtalc.ck) from=10u to=50u
-meas tran supply_level avg v(vdd) from=10u to=50u
+meas tran gate1_level avg gate1 from=100u to=200u
+meas tran output1_level avg output1 from=100u to=200u
+meas tran gate2_level avg gate2 from=100u to=200u
+meas tran output2_level avg output2 from=100u to=200u
+meas tran gate1_start avg gate1 from=100u to=102u
+meas tran gate1_end avg gate1 from=198u to=200u
+meas tran vcn_level avg v(xtalc.vcn) from=100u to=200u
+meas tran vbn_level avg v(xtalc.vbn) from=100u to=200u
+meas tran vbq_level avg v(xtalc.vbq) from=100u to=200u
+meas tran iref_level avg v(iref) from=100u to=200u
+meas tran ck_swing pp v(xtalc.ck) from=100u to=200u
+meas tran supply_level avg v(vdd) from=100u to=200u
 let park_gate1_v = gate1_level
 let park_output1_v = output1_level
 let park_gate2_v = gate2_level

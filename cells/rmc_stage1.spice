@@ -1,5 +1,5 @@
 .subckt rmc_stage1 VDD VSS SNSP SNSN CARB VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0
-+ QTRIM2 QTRIM1 QTRIM0 O1P O1N
++ QTRIM2 QTRIM1 QTRIM0 PARKB PARK O1P O1N
 
 * SENSE NODES
 XCBP SNSP CARB sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62        ; 2 pF, equal to the sensor's rest value
@@ -26,11 +26,11 @@ XCFN G1N O1N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * FEEDBACK RESISTOR
 * 200 kohm per side as two bootstrapped segments, each seeing half the swing
-XFAP G1P F1P O1P VCN VSS XCM rmc_fbseg cx=0.72 cy=1.53 w=3
-XFBP F1P O1P O1P VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAP G1P F1P O1P VCN VSS XCM VDD PARKB rmc_fbseg cx=0.72 cy=1.53 w=3
+XFBP F1P O1P O1P VCN VSS XCM VDD PARKB rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPP G1P VCP O1P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84   ; weak enough to stay under target at ff_hot
-XFAN G1N F1N O1N VCN VSS XCM rmc_fbseg cx=0.72 cy=1.53 w=3
-XFBN F1N O1N O1N VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAN G1N F1N O1N VCN VSS XCM VDD PARKB rmc_fbseg cx=0.72 cy=1.53 w=3
+XFBN F1N O1N O1N VCN VSS XCM VDD PARKB rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPN G1N VCP O1N VDD sky130_fd_pr__pfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * INVERTERS
@@ -58,6 +58,12 @@ XRMP O1P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384                 ; 5 Moh
 XRMN O1N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=4306                  ; 4 Mohm, its noise reaches the pair
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=4306
+* PARK joins both outputs, the tap and the cross-coupled gates while the chain wakes, so the tap and the
+* isolated p-well on it settle with the outputs instead of through 2.5 Mohm.
+XKMP O1P PARK XCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; lvt, conducts at 0.55 V at ss_cold; off, its gate sits below both ends
+XKMN O1N PARK XCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKXP XCM PARK XGP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKXN XCM PARK XGN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * QTRIM segments, weights 1 2 4 of a 16.5 um unit, wide enough to give back the Q that the drawn
 * core's coupling from output to gate takes
 * A segment is switched at its gate, pulled to VDD when off, so no switch sits in the signal current.

@@ -1,4 +1,4 @@
-.subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 O2P O2N
+.subckt rmc_stage2 VDD VSS O1P O1N VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0 PARKB PARK O2P O2N
 
 * INPUT CAPACITOR CD
 XCDP G2P O1P sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81             ; 0.88 pF, 0.92 pF with the plate fringe
@@ -19,15 +19,15 @@ XCFN G2N O2N sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 * FEEDBACK RESISTOR
 * 400 kohm per side as four bootstrapped segments, for the larger output swing
-XFAP G2P F1P O2P VCN VSS XCM rmc_fbseg cx=0.36 cy=1.89 w=3
-XFBP F1P F2P O2P VCN VSS XCM rmc_fbseg cx=1.08 cy=1.17 w=3
-XFCP F2P F3P O2P VCN VSS XCM rmc_fbseg cx=1.83 cy=0.427 w=3
-XFDP F3P O2P O2P VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAP G2P F1P O2P VCN VSS XCM VDD PARKB rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBP F1P F2P O2P VCN VSS XCM VDD PARKB rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCP F2P F3P O2P VCN VSS XCM VDD PARKB rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDP F3P O2P O2P VCN VSS XCM VDD PARKB rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPP G2P VCP O2P VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XFAN G2N F1N O2N VCN VSS XCM rmc_fbseg cx=0.36 cy=1.89 w=3
-XFBN F1N F2N O2N VCN VSS XCM rmc_fbseg cx=1.08 cy=1.17 w=3
-XFCN F2N F3N O2N VCN VSS XCM rmc_fbseg cx=1.83 cy=0.427 w=3
-XFDN F3N O2N O2N VCN VSS XCM rmc_fbseg cx=2.19 cy=0.0675 w=3
+XFAN G2N F1N O2N VCN VSS XCM VDD PARKB rmc_fbseg cx=0.36 cy=1.89 w=3
+XFBN F1N F2N O2N VCN VSS XCM VDD PARKB rmc_fbseg cx=1.08 cy=1.17 w=3
+XFCN F2N F3N O2N VCN VSS XCM VDD PARKB rmc_fbseg cx=1.83 cy=0.427 w=3
+XFDN F3N O2N O2N VCN VSS XCM VDD PARKB rmc_fbseg cx=2.19 cy=0.0675 w=3
 XFPN G2N VCP O2N VDD sky130_fd_pr__pfet_01v8 w=0.63 l=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * INVERTERS
@@ -52,6 +52,12 @@ XRMP O2P XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRMN O2N XCM VSS sky130_fd_pr__res_high_po w=0.35 l=5384
 XRXP XCM XGP VSS sky130_fd_pr__res_high_po w=0.35 l=2153
 XRXN XCM XGN VSS sky130_fd_pr__res_high_po w=0.35 l=2153
+* PARK joins both outputs, the tap and the cross-coupled gates while the chain wakes, so the tap and the
+* isolated p-well on it settle with the outputs instead of through 2.5 Mohm.
+XKMP O2P PARK XCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; lvt, conducts at 0.55 V at ss_cold; off, its gate sits below both ends
+XKMN O2N PARK XCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKXP XCM PARK XGP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKXN XCM PARK XGN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XXP O2P XGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XXN O2N XGN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

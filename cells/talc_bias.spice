@@ -1,4 +1,4 @@
-.subckt talc_bias VDD VSS IREF VCN VCP VBN VBQ PD
+.subckt talc_bias VDD VSS IREF VCN VCP VBN VBQ PD PARKB PARK
 
 * REFERENCE DIODE
 Xdiode IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one core tail unit, so VBN gives 1 uA a unit
@@ -50,6 +50,19 @@ Xparkvbn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 Xparkvbq VBQ pdbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little into VBQ at 105 C
 Xparkvcn VCN pdbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little into VCN at 105 C
 
+* PARK RELEASE
+* PARK holds the core's slow nodes (feedback gates, common-mode taps, cross-coupled gates) at their
+* drivers in power-down and for about 25 us after PD falls, while the outputs find their operating point.
+* parkhold is charged at once when PD rises and discharges into the PD pin after it falls, so no
+* current flows in either state.
+Xparkcharge parkhold pdbar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
+Xparkdelay parkhold PD VSS sky130_fd_pr__res_high_po w=0.35 l=4300 ; 4 MOhm
+Xparkcap parkhold VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6 pF, 24 us with the resistor
+XparkbP PARKB parkhold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar on the slow edge
+XparkbN PARKB parkhold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, little crowbar on the slow edge
+XparkP PARK PARKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
+XparkN PARK PARKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, leaks little at 105 C
+
 * WIRE LOADS
 CWCOMMON common VSS 5f
 CWFOOT foot VSS 5f
@@ -59,5 +72,6 @@ CWTAIL tail VSS 5f
 CWMIRROR mirror VSS 5f
 CWSTRAP strap VSS 5f
 CWPDBAR pdbar VSS 5f
+CWPARKHOLD parkhold VSS 5f
 
 .ends talc_bias

@@ -377,12 +377,12 @@ Worked by hand through the plan's self-calibration section, and one case (G1) on
      - PD breaks the reference diode's strap to VBN and pulls VBN to VSS, which turns off both
        tails, the Q sink and the servo, while the diode keeps sinking IREF. VBQ and VCN are parked
        at VDD, the demodulator's divider is opened at its top, and its clock is stopped, so the
-       logic holds its code. The drawn core has no switches of its own: its stage gates and
+       logic holds its code. The drawn core then had no switches of its own: its stage gates and
        outputs rest 0.3 to 0.6 V below VDD, where the inverter PMOS carries only leakage
        (``core_park`` in ``signoff/pending``).
      - ``pd_current`` at tt (1.4 nA, 380 nA at ff_hot, mostly the calibration block's
-       minimum-length gates); ``wake`` and ``wake_readout`` at five corners; the latter misses at
-       ss_cold (−1.04 % FS) and stands in ``signoff/pending``
+       minimum-length gates, see H5); ``wake`` and ``wake_readout`` at five corners; the latter
+       missed at ss_cold (−1.04 % FS) until the park switches of J3
    * - F6
      - CALDONE rises before the read-out is valid: left at the scan's last state, the output is
        about 408 mV from the read-out at tt.
@@ -391,3 +391,81 @@ Worked by hand through the plan's self-calibration section, and one case (G1) on
        raises CALDONE.
      - ``cal_done_error`` within ±1 % FS at five corners, the output over 10 periods at CALDONE
        less that 100 µs later: 0.02 to 0.29 % FS
+
+Review of the calibration and power-down as built
+-------------------------------------------------
+
+Measured on the landed circuit: CI on a clean clone, a calibration transient read as a waveform,
+the logic alone in Icarus under mode changes, and the calibrate bench on a loaded machine. A
+reading of the plan for the repairs added J3 to J5. H4 (the AC sweep against the transient) and H6
+(CMRR against the draw) stand in ``signoff/pending`` with their rows. J1 and J2 apply once the bias
+is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - CALEN falling mid-scan and rising 20 µs later left the core on a scan code for good, with
+       CALDONE low; after a finished calibration CALEN low and high put the found code back with
+       CALDONE low.
+     - high
+     - CALEN low holds the logic at the start of its wait, so a calibration follows every rise.
+       CALDONE is gated by CALEN and is high only at the end of a finished scan.
+     - ``calctl`` cases: CALEN rising after reset with CALEN low, CALEN back after an abort,
+       CALEN dropped for 10 clocks at code 14, CALEN low and high after CALDONE; each timed from
+       its own start and judged on the code (0.95 of the table's best), CALDONE and idle lines
+   * - H2
+     - A power-down during a scan resumed it on a chain still waking, because the logic did not
+       see PD.
+     - medium
+     - PD sets a flag in the logic asynchronously, since its clock stops low in power-down. On
+       the first edge after wake-up a scan under way starts again from its 100-period wait. The
+       flag gates every control line low at once.
+     - ``calctl`` case with PD pulsed for 40 µs early in the SNSP pass, the emulated chain
+       reading three times too high for 40 clocks after PD falls; planted fault
+       ``pd_unseen`` (the flag not set by PD) fails five checks; ``calibrate`` run at tt with
+       PD pulsed 600 µs into the scan in ``make calibration``
+   * - H3
+     - The benches stopped ngspice after 20 or 25 minutes, so sound calibrate runs failed on a
+       busy machine.
+     - medium
+     - No bench sets a time limit of its own. A run is bounded by its stop time and step, and
+       the sign-off tool's ``minutes`` is the only clock.
+     - CI's wall time on a clean clone
+   * - H5
+     - 380 nA in power-down at ff_hot, almost all in the calibration block's minimum-length
+       PMOS held off across the supply.
+     - low
+     - Those PMOS are 0.25 µm long and widened to keep their drive (clock buffer, test drivers,
+       latch tail), or 0.5 µm long where they only hold a level (COMP driver, result latch).
+     - ``pd_current_corners`` at every corner; ``cal_idle_power`` and ``cal_decisions`` kept
+   * - J3
+     - Parking the stage outputs at VDD would make the feedback gates' step at wake-up larger.
+     - high
+     - The outputs are not parked. For about 25 µs after PD falls (and throughout power-down) a
+       PMOS switch ties each segment gate to VCN, and NMOS switches join each stage's outputs,
+       its common-mode tap and its cross-coupled gates, the nodes that settled through 2.5 to
+       4 MΩ. The bias makes the release from a 4 MΩ and 6 pF delay that draws no current.
+     - ``wake`` and ``wake_readout`` at five corners on the drawn core: −0.20 to −0.33 % FS
+       within 150 µs, settled in 51 to 62 µs; ``pd_current`` at tt; three recorded trials in
+       ``doc/failures.rst``
+   * - J4
+     - CALDONE would stay high through power-down and wake-up while the read-out is invalid.
+     - medium
+     - The power-down flag drops CALDONE at once. After wake-up the logic keeps the code and
+       raises CALDONE again after 100 periods.
+     - ``calctl`` case with PD pulsed after CALDONE: CALDONE low through PD, high again after
+       40 to 110 clocks on the same code
+   * - J5
+     - The logic's bench ran its clock through power-down and counted a calibration on CALEN
+       rising as a miss.
+     - high
+     - The bench's clock is the carrier gated by PD, stopping low as the demodulator's does.
+       ``user_code`` and ``abort`` expect a calibration when CALEN rises.
+     - ``calctl`` (26 cases); the logic of the previous release fails nine checks there

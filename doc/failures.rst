@@ -284,3 +284,43 @@ read-out 150 µs after PD falls is 1.04 % FS short of a twin that never powers d
 130 µs, −0.22 % at 180 µs). A run with the demodulator kept powered gave the same outputs, so the
 demodulator's parking is not the cause. The row ``wake_readout`` stands in ``signoff/pending``;
 park switches on the segment gates come with the core's next drawing.
+
+Park switches on the feedback gates alone
+-----------------------------------------
+
+The first park switches tied each feedback segment's gate to VCN while PD was high and for a delay
+after it falls, so that the outputs' step at wake-up would reach no gate. We tried them on copies of
+the extracted core's netlist at ss_cold, where the read-out 150 µs after PD falls was −1.04 % FS.
+With a release about 25 µs after PD falls it read −0.86 % FS, and with one about 50 µs after it
+−1.20 %. The held gates put about 27 pF on VCN, which the servo's 0.45 µA tail slews over some
+30 µs, so a longer hold only moves the late settling onto VCN.
+
+A waveform of the read-out at ss_cold showed what is slow. The chain's output at the carrier
+reaches 80 % of its final amplitude only 90 µs after PD falls, and its phase moves by 110° on the
+way. Three groups of nodes settle with time constants near 20 µs:
+
+- the segment gates, through their 4 MΩ, and VCN with them, because their charge flows into VCN
+  faster than the servo can sink it (VCN is 17 mV high 50 µs after PD falls);
+- each stage's common-mode tap, which biases the feedback devices' isolated p-well, through the
+  2.5 MΩ of its two 5 MΩ taps;
+- the cross-coupled gates, through 4 MΩ from that tap (37 mV high 50 µs after PD falls).
+
+Holding the demodulator's coupled nodes at its re-bias level during the same window did not help
+(−1.05 % FS), so the demodulator's own settling is not the cause.
+
+Joined common-mode nodes and a servo boost
+------------------------------------------
+
+The adopted switches also join each stage's outputs, its common-mode tap and its cross-coupled
+gates while PARK is high. On copies of the extracted netlist at ss_cold this gave −0.17 % FS, and
+−0.008 % FS with eight more tail units in the servo amplifier during the hold, which slews VCN with
+the held gates' 27 pF in about 4 µs. On the drawn core at the hot corners the boost failed. At ss_hot
+the amplifier's mirror cannot carry a ninefold tail with 1.62 V across it, its input device falls
+into triode, and the servo drives VCN to 0.54 V against 1.46 V. The read-out 150 µs after PD falls
+was −43 % FS at ss_hot and −2.7 % at ff_hot. The boost was removed.
+
+Without the boost the joined switches read −0.20, −0.33, −0.02, −0.08 and −0.07 % FS at tt,
+ss_cold, ss_hot, ff_cold and ff_hot 150 µs after PD falls, on the drawn core with the switches
+(``signoff sim signoff/talc.toml wake``, 2026-12-24), and the bias and common mode settle within
+10 mV in 51 to 62 µs. The switches and their wiring cost about 0.3 dB of gain at every corner
+(20.6 dB at ss_hot against 20.9) and 0.05 of loaded Q.

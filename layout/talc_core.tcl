@@ -759,6 +759,7 @@ proc talc::inverters {prefix x y wp lp nfp wn ln nfn wt lt nft outp outn gp gn v
     set snapping [snap]
     snap internal
     set pfet sky130_fd_pr__pfet_01v8
+    set lvt sky130_fd_pr__nfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set nfet sky130_fd_pr__nfet_01v8
     set tail @tail
@@ -849,6 +850,7 @@ proc talc::qtrim {prefix x y wx nfx out xg qtrim} {
     set snapping [snap]
     snap internal
     set pfet sky130_fd_pr__pfet_01v8
+    set lvt sky130_fd_pr__nfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set gate @gate
     set finger [expr {double($wx) / $nfx}]
@@ -1368,12 +1370,14 @@ proc talc::group {prefix x y parts} {
     return [dict create bbox [list $x $y [expr {$left - $gap}] $top] pins $pins]
 }
 
-# a feedback segment's gate network: CX from the output, CY to VSS, and the bias resistor from VCN
-proc talc::fbseg {prefix x y cx cy length height} {
+# a feedback segment's gate network: CX from the output, CY to VSS, the bias resistor from VCN
+# and the park switch across it
+proc talc::fbseg {prefix x y cx cy length height park_w park_l} {
     return [talc::group $prefix $x $y [list \
         [list cap $cx O G] \
         [list cap $cy G VSS] \
-        [list res $length $height VCN G]]]
+        [list res $length $height VCN G] \
+        [list mos sky130_fd_pr__pfet_01v8 $park_w $park_l 1 G PARKB VCN VDD]]]
 }
 
 # FLOORPLAN
@@ -1388,7 +1392,7 @@ proc talc::fbseg {prefix x y cx cy length height} {
 namespace eval talc {
     variable resistor_height 100
     variable ports {VDD VSS CARB SNSP SNSN VCN VCP VBN VBQ FTRIM3 FTRIM2 FTRIM1 FTRIM0
-        QTRIM2 QTRIM1 QTRIM0 AOUTP AOUTN}
+        QTRIM2 QTRIM1 QTRIM0 PARKB PARK AOUTP AOUTN}
 }
 
 proc talc::trim_roles {} {
@@ -1409,6 +1413,7 @@ proc talc::cell_rules {} {
     set feedback [talc::read_subckt $::talc::root/cells/rmc_feedback.spice rmc_fbseg]
     dict set rules fb_length [talc::size $feedback XM l]
     dict set rules fb_resistor [talc::size $feedback XR l]
+    dict set rules park [list [talc::size $feedback XP w] [talc::size $feedback XP l]]
     set device [dict get $feedback XCX params w]
     if {![regexp {^\{sqrt\(([0-9.]+)\*cx\)\}$} $device -> area]} {
         error "rmc_fbseg XCX: unexpected size $device"
@@ -1479,9 +1484,11 @@ proc talc::build {} {
     set fb_area [dict get $rules fb_area]
     set fb_length [dict get $rules fb_length]
     set fb_resistor [dict get $rules fb_resistor]
+    set park [dict get $rules park]
     set s1 [talc::read_subckt $::talc::root/cells/rmc_stage1.spice rmc_stage1]
     set s2 [talc::read_subckt $::talc::root/cells/rmc_stage2.spice rmc_stage2]
     set pfet sky130_fd_pr__pfet_01v8
+    set lvt sky130_fd_pr__nfet_01v8_lvt
     set h $resistor_height
 
     # STAGE 1 PIECES
@@ -1497,9 +1504,11 @@ proc talc::build {} {
     set rx1 [talc::piece res [talc::pair $s1 XRX l] $h n1 n2]
     foreach name {XFA XFB} {
         lassign [talc::pair $s1 $name {cx cy}] cx cy
-        dict set seg1 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h]
+        dict set seg1 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h {*}$park]
     }
     set fp1 [talc::piece mos $pfet {*}[talc::pair $s1 XFP {w l}] 1 d g s VDD]
+    set km1 [talc::piece mos $lvt {*}[talc::pair $s1 XKM {w l}] 1 d g s VSS]
+    set kx1 [talc::piece mos $lvt {*}[talc::pair $s1 XKX {w l}] 1 d g s VSS]
     set mq1 [talc::piece mos $pfet {*}[talc::pair $s1 XMQ {w l}] 1 d g s VDD]
     set qt1 {}
     foreach k {0 1 2} {
@@ -1526,9 +1535,11 @@ proc talc::build {} {
     set rx2 [talc::piece res [talc::pair $s2 XRX l] $h n1 n2]
     foreach name {XFA XFB XFC XFD} {
         lassign [talc::pair $s2 $name {cx cy}] cx cy
-        dict set seg2 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h]
+        dict set seg2 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h {*}$park]
     }
     set fp2 [talc::piece mos $pfet {*}[talc::pair $s2 XFP {w l}] 1 d g s VDD]
+    set km2 [talc::piece mos $lvt {*}[talc::pair $s2 XKM {w l}] 1 d g s VSS]
+    set kx2 [talc::piece mos $lvt {*}[talc::pair $s2 XKX {w l}] 1 d g s VSS]
     set mq2 [talc::piece mos $pfet {*}[talc::pair $s2 XMQ {w l}] 1 d g s VDD]
     set xp2 [talc::piece mos $pfet {*}[talc::pair $s2 XX {w l}] 1 d g s VDD]
     set inv2 [talc::piece inverters \
@@ -1574,6 +1585,8 @@ proc talc::build {} {
         [list [dict get $seg1 XFB] {O O1@ G GB1@}] \
         [list $rm1 {n1 O1@ n2 XCM1}] \
         [list $rx1 {n1 XCM1 n2 XG1@}] \
+        [list $km1 {d O1@ g PARK s XCM1}] \
+        [list $kx1 {d XCM1 g PARK s XG1@}] \
         [list $rb1 {n1 SNS@ n2 VSS}]]
     set row [talc::stage_row $y [list [list $well1 {}]] $side]
     set y [talc::channel $row]
@@ -1605,7 +1618,9 @@ proc talc::build {} {
         [list [dict get $cap2 XCO] {top AOUT@ bottom VSS}] \
         [list $to2 [concat {node AOUT@} $trim]] \
         [list $rm2 {n1 AOUT@ n2 XCM2}] \
-        [list $rx2 {n1 XCM2 n2 XG2@}]]
+        [list $rx2 {n1 XCM2 n2 XG2@}] \
+        [list $km2 {d AOUT@ g PARK s XCM2}] \
+        [list $kx2 {d XCM2 g PARK s XG2@}]]
     set row [talc::stage_row $y [list [list $inv2 {outp AOUTP outn AOUTN gp G2P gn G2N vbn VBN}]] $side]
     set y [talc::channel $row]
 

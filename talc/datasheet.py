@@ -35,9 +35,9 @@ PORTS = [
     ("QTRIM2 to QTRIM0", "input", "Q code, static, 4 nominal and 7 highest"),
     ("OUTP, OUTN", "output", "demodulated output, differential, DC proportional to the capacitance step"),
     ("RSTN", "input", "logic reset, active low; a calibration starts when it rises with CALEN high"),
-    ("CALEN", "input", "high runs the core on the calibration's code, low on FTRIM3 to FTRIM0"),
-    ("CALDONE", "output", "high once the calibrated code is loaded and the read-out has settled at it"),
-    ("PD", "input", "power-down, active high; the logic keeps its code"),
+    ("CALEN", "input", "high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once"),
+    ("CALDONE", "output", "high only while a finished calibration's code is on the core and the read-out has settled at it"),
+    ("PD", "input", "power-down, active high, at any time; a calibration under way starts again after wake-up, a found code is kept"),
 ]
 
 CONDITIONS = [
@@ -430,10 +430,12 @@ Stage values at tt, half circuit, best trim code:
 
 ## Calibration
 
-With CALEN high, a rising RSTN starts a calibration. The logic scans the 16 FTRIM codes with a 100 fF
+With CALEN high, a rising RSTN starts a calibration, and so does every rise of CALEN. The logic scans the 16 FTRIM codes with a 100 fF
 test capacitor driven on SNSP and then on SNSN, keeps the code and side of the largest demodulated
 output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
-settled at it. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+settled at it. CALEN falling abandons a scan and puts FTRIM3 to FTRIM0 on the core at once. A
+power-down during a scan starts the calibration again after wake-up, and one after CALDONE keeps the
+code, with CALDONE low from PD rising until 100 carrier periods after PD falls. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
 ΔC = -200 fF. The record below is `{CALIBRATION}`, written by `make calibration` on
 {recorded.group(1)} (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
 code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a
@@ -447,7 +449,9 @@ filter, whose DC gain is the read-out's.
 
 PD high turns off the servo, both stage tails, the Q sources, the calibration's latch and the
 demodulator's re-bias divider, and stops the demodulator's clock. The reference diode keeps sinking
-IREF, which its own supply feeds. The rows `pd_current`, `wake` and `wake_readout` above give the VDD
+IREF, which its own supply feeds. For about 25 us after PD falls, switches in the core tie each
+feedback segment's gate to VCN and join each stage's outputs, common-mode tap and cross-coupled gates,
+so those slow nodes settle with the outputs. The rows `pd_current`, `wake` and `wake_readout` above give the VDD
 current with PD high and the carrier running, the time from PD falling until the bias nodes and the
 stages' output common mode settle within 10 mV, and the read-out 150 µs after PD falls against a plain
 read-out.

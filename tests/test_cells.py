@@ -107,5 +107,7 @@ def test_instances_match_their_ports():
 
 def test_power_down_is_the_last_pin_of_the_top_levels():
     known = ports()
-    for name in ("talc", "talc_top", "talc_bias", "talc_demod"):
+    for name in ("talc", "talc_top", "talc_demod"):
         assert known[name][-1] == "PD", name
+    assert known["talc_bias"][-3:] == ["PD", "PARKB", "PARK"]
+    assert known["talc_core"][-4:] == ["PARKB", "PARK", "AOUTP", "AOUTN"]

@@ -35,7 +35,9 @@ During the scan FAST opens the demodulator's 7 pF MIMs (τ of 3.4 µs at tt inst
 - At STROBE the OTA amplifies the new reading less the held one by about 190, so its offset cancels, and the latch compares its output with the hold node, which divides the latch's own offset by the same gain.
 - A set-reset latch holds COMP between strobes. In read-out the OTA and the follower are switched off and the latch is reset, and the block draws 0.026 µW at tt (0.55 µW at ff_hot, all leakage).
 
-The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered copy of the demodulator's clock. After RSTN rises with CALEN high it waits 100 carrier periods for the bias, settles each code for 12 periods (24 on the first code of each pass), strobes the latch for one period, and samples for 4 periods when the reading is larger or on the first step. It then loads the found code, returns every line to read-out, waits 40 periods for the read-out filter, and raises CALDONE, at most 708 periods (1.42 ms) after RSTN rises. With CALEN low the user's FTRIM pins pass straight through.
+The logic, `rtl/talc_calctl.sv`, has 26 flip-flops and runs on CLK, a buffered copy of the demodulator's clock. After RSTN rises with CALEN high, or whenever CALEN rises, it waits 100 carrier periods for the bias, settles each code for 12 periods (24 on the first code of each pass), strobes the latch for one period, and samples for 4 periods when the reading is larger or on the first step. It then loads the found code, returns every line to read-out, waits 40 periods for the read-out filter, and raises CALDONE, at most 708 periods (1.42 ms) after RSTN rises. With CALEN low the user's FTRIM pins pass straight through, and the logic waits at the start of its sequence.
+
+CLK stops low in power-down, so PD sets a flag in the logic without it and drops every control line and CALDONE at once. On the first clock edge after wake-up a scan under way starts again from its 100-period wait, while a finished calibration keeps its code and raises CALDONE again 100 periods later, when the chain has woken.
 
 | Block | File | Ports |
 |---|---|---|
@@ -52,9 +54,9 @@ The logic, `rtl/talc_calctl.sv`, has 24 flip-flops and runs on CLK, a buffered c
 | FTRIM3..0 | centre-frequency trim, binary, 1 = VDD, used while CALEN is low; a higher code lowers f0, by at most 6.9 % a step |
 | QTRIM2..0 | Q code, binary, 100 nominal; each step up lowers f0 by about 1 to 1.5 %, so FTRIM must be found again after QTRIM changes |
 | RSTN | logic reset, active low; a calibration starts when it rises with CALEN high |
-| CALEN | 1: the core runs on the calibration's code; 0: on FTRIM3..0 |
-| CALDONE | high once the found code is loaded and the read-out has settled at it |
-| PD | power-down, active high; raise it only with CALDONE high or CALEN low, since it pauses a calibration |
+| CALEN | 1: the core runs on the calibration's code, and a calibration starts whenever CALEN rises; 0: the core runs on FTRIM3..0 at once, and a scan under way is abandoned |
+| CALDONE | high only while the code of a finished scan is on the core and the read-out has settled at it |
+| PD | power-down, active high, at any time; a scan under way starts again after wake-up, and a found code is kept, with CALDONE low from PD rising until 100 periods after PD falls |
 
 | talc control line | Read-out level | Use in calibration |
 |---|---|---|
@@ -68,7 +70,9 @@ The read-out benches instantiate `talc` with these lines and PD at VSS, since no
 
 ### Power-down
 
-PD high breaks the strap from the reference diode to VBN and pulls VBN to VSS, so both stage tails, the Q sink and the servo turn off while the diode keeps sinking IREF. VBQ and VCN are parked at VDD, which turns off the Q sources and the calibration block's comparator and follower. The demodulator's re-bias divider is opened at its top, and its clock input becomes a NAND with the complement of PD, so CK and the logic's CLK stop and the logic keeps its code. The core has no switches of its own. Its stage gates and outputs rest 0.3 to 0.6 V below VDD, where each inverter's PMOS, diode-connected through the feedback, carries only the tail's leakage. IREF keeps flowing from its own supply and is reported apart.
+PD high breaks the strap from the reference diode to VBN and pulls VBN to VSS, so both stage tails, the Q sink and the servo turn off while the diode keeps sinking IREF. VBQ and VCN are parked at VDD, which turns off the Q sources and the calibration block's comparator and follower. The demodulator's re-bias divider is opened at its top, and its clock input becomes a NAND with the complement of PD, so CK and the logic's CLK stop and the logic keeps its code. The stage gates and outputs rest 0.3 to 0.6 V below VDD, where each inverter's PMOS, diode-connected through the feedback, carries only the tail's leakage.
+
+The core's slow nodes are held while the chain wakes. The bias makes PARK (and its complement PARKB), which is high in power-down and for about 25 µs after PD falls, from a 4 MΩ and 6 pF delay that draws no current in either state. While PARK is high, a PMOS switch ties each feedback segment's gate to VCN, so the outputs' step at wake-up reaches no gate, and NMOS switches join each stage's outputs, its common-mode tap (which also biases the feedback devices' p-well) and its cross-coupled gates, which would otherwise settle through 2.5 to 4 MΩ. IREF keeps flowing from its own supply and is reported apart.
 
 ## Results
 
@@ -121,12 +125,12 @@ The core is drawn by one Magic script, `layout/talc_core.tcl`, which `make layou
 
 | Item | Figure |
 |---|---|
-| Size | 685 × 773 µm (0.53 mm²) |
+| Size | 726 × 778 µm (0.56 mm²) |
 | DRC | clean, in the kit's KLayout deck and in Magic's rules |
 | LVS | matched |
 | Core gain on its own configuration (`signoff/core.toml`), tt, ss_hot, ff_cold | 22.7, 20.8, 24.7 dB |
 
-The core is twice the plan's 0.25 mm² budget. Each row is as tall as its tallest piece, which is a 100 µm resistor snake in four of the eight rows, and each trim is one row of its four weights. The PNG is drawn from the GDS by `layout/plot.py` (`make plot`) and shows the MIMs, the poly resistors, diffusion and the metals.
+The core is more than twice the plan's 0.25 mm² budget. Each row is as tall as its tallest piece, which is a 100 µm resistor snake in four of the eight rows, and each trim is one row of its four weights. The PNG is drawn from the GDS by `layout/plot.py` (`make plot`) and shows the MIMs, the poly resistors, diffusion and the metals.
 
 Extraction adds this capacitance on the stages' main nodes (P side; the N side is within 15 %):
 
