@@ -759,7 +759,6 @@ proc talc::inverters {prefix x y wp lp nfp wn ln nfn wt lt nft outp outn gp gn v
     set snapping [snap]
     snap internal
     set pfet sky130_fd_pr__pfet_01v8
-    set lvt sky130_fd_pr__nfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set nfet sky130_fd_pr__nfet_01v8
     set tail @tail
@@ -850,7 +849,6 @@ proc talc::qtrim {prefix x y wx nfx out xg qtrim} {
     set snapping [snap]
     snap internal
     set pfet sky130_fd_pr__pfet_01v8
-    set lvt sky130_fd_pr__nfet_01v8_lvt
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set gate @gate
     set finger [expr {double($wx) / $nfx}]
@@ -1488,7 +1486,7 @@ proc talc::build {} {
     set s1 [talc::read_subckt $::talc::root/cells/rmc_stage1.spice rmc_stage1]
     set s2 [talc::read_subckt $::talc::root/cells/rmc_stage2.spice rmc_stage2]
     set pfet sky130_fd_pr__pfet_01v8
-    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
     set h $resistor_height
 
     # STAGE 1 PIECES
@@ -1507,8 +1505,8 @@ proc talc::build {} {
         dict set seg1 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h {*}$park]
     }
     set fp1 [talc::piece mos $pfet {*}[talc::pair $s1 XFP {w l}] 1 d g s VDD]
-    set km1 [talc::piece mos $lvt {*}[talc::pair $s1 XKM {w l}] 1 d g s VSS]
-    set kx1 [talc::piece mos $lvt {*}[talc::pair $s1 XKX {w l}] 1 d g s VSS]
+    set km1 [talc::piece mos $nlvt {*}[talc::pair $s1 XKM {w l}] 1 d g s VSS]
+    set kx1 [talc::piece mos $nlvt {*}[talc::pair $s1 XKX {w l}] 1 d g s VSS]
     set mq1 [talc::piece mos $pfet {*}[talc::pair $s1 XMQ {w l}] 1 d g s VDD]
     set qt1 {}
     foreach k {0 1 2} {
@@ -1538,8 +1536,8 @@ proc talc::build {} {
         dict set seg2 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h {*}$park]
     }
     set fp2 [talc::piece mos $pfet {*}[talc::pair $s2 XFP {w l}] 1 d g s VDD]
-    set km2 [talc::piece mos $lvt {*}[talc::pair $s2 XKM {w l}] 1 d g s VSS]
-    set kx2 [talc::piece mos $lvt {*}[talc::pair $s2 XKX {w l}] 1 d g s VSS]
+    set km2 [talc::piece mos $nlvt {*}[talc::pair $s2 XKM {w l}] 1 d g s VSS]
+    set kx2 [talc::piece mos $nlvt {*}[talc::pair $s2 XKX {w l}] 1 d g s VSS]
     set mq2 [talc::piece mos $pfet {*}[talc::pair $s2 XMQ {w l}] 1 d g s VDD]
     set xp2 [talc::piece mos $pfet {*}[talc::pair $s2 XX {w l}] 1 d g s VDD]
     set inv2 [talc::piece inverters \
