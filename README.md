@@ -76,38 +76,38 @@ The core's slow nodes are held while the chain wakes. The bias makes PARK (and i
 
 ## Results
 
-All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone on 2026-12-24. CI prints every row with its worst corner on every landing.
+All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone of commit 77d9a87 on 2026-12-24, which has the core's park switches; the only later change to the circuit's files renames a variable in the layout script. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 479 | 470 | 384 | 593 | 453 | ≥ 200 |
-| Linearity (% FS) | 0.97 | 1.50 | 1.02 | 1.10 | 0.31 | ≤ 2 |
-| Gain, sense nodes to stage 2 (dB) | 22.7 | 22.7 | 20.9 | 24.7 | 21.7 | ≥ 20 |
+| Span, +200 fF less −200 fF (mV) | 461 | 449 | 368 | 569 | 433 | ≥ 200 |
+| Linearity (% FS) | 0.94 | 1.48 | 0.97 | 1.09 | 0.31 | ≤ 2 |
+| Gain, sense nodes to stage 2 (dB) | 22.4 | 22.5 | 20.6 | 24.5 | 21.4 | ≥ 20 |
 | Best FTRIM code | 7 | 5 | 3 | 13 | 9 | |
-| Centre frequency error, best code (%) | 0.31 | −0.67 | −0.43 | −0.45 | −0.95 | ±4 |
-| Loaded Q, QTRIM 4 | 3.24 | 3.39 | 3.22 | 3.35 | 3.07 | 2.5 to 6 |
-| Loaded Q, QTRIM 7 | 4.01 | 4.46 | 4.18 | 4.07 | 3.64 | ≥ 1.15 × QTRIM 4 (project) |
-| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.008 | 0.002 | ≤ 0.5 |
-| Noise at the sense nodes (nV/√Hz) | 42.5 | | 53.8 | | | ≤ 60 |
+| Centre frequency error, best code (%) | −0.02 | −0.98 | −0.76 | −0.75 | −1.30 | ±4 |
+| Loaded Q, QTRIM 4 | 3.18 | 3.32 | 3.16 | 3.28 | 3.01 | 2.5 to 6 |
+| Loaded Q, QTRIM 7 | 3.89 | 4.31 | 4.05 | 3.93 | 3.53 | ≥ 1.15 × QTRIM 4 (project) |
+| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.008 | 0.003 | ≤ 0.5 |
+| Noise at the sense nodes (nV/√Hz) | 42.9 | | 54.2 | | | ≤ 60 |
 | Supply power with the reference current (µW) | 73.5 | | | | | ≤ 90 |
-| Servo phase margin (°) | 132 | 110 | 128 | 136 | 112 | ≥ 45 |
-| Servo replica error (%) | −0.47 | 0.58 | 0.69 | 0.85 | −1.20 | ±2 (project) |
-| Start-up settling (µs) | 106.7 | 103.7 | 146.1 | 82.0 | 142.3 | ≤ 200 |
-| Stage-1 cross-coupled gate swing at +200 fF (mV) | 33.0 | 37.9 | 36.3 | 31.0 | 29.8 | ≤ 50 (project) |
+| Servo phase margin (°) | 132 | 111 | 127 | 135 | 112 | ≥ 45 |
+| Servo replica error (%) | −0.47 | 0.58 | 0.68 | 0.85 | −1.22 | ±2 (project) |
+| Start-up settling (µs) | 106.9 | 103.3 | 146.5 | 81.8 | 142.9 | ≤ 200 |
+| Stage-1 cross-coupled gate swing at +200 fF (mV) | 31.3 | 35.9 | 34.6 | 29.1 | 28.0 | ≤ 50 (project) |
 | Calibrated FTRIM code and side, ΔC = −200 fF | 7, SNSN | 5, SNSN | 3, SNSN | 13, SNSN | 9, SNSN | |
-| Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | ≥ 0.95 (project) |
-| Calibrated code's sensitivity over the best code's, AC sweep | 0.995 | 0.935 | 0.945 | 0.977 | 0.953 | ≥ 0.95 (project, pending) |
-| Calibration time, RSTN to CALDONE (µs) | 1270 | 1262 | 1246 | 1262 | 1262 | ≤ 2000 (project) |
-| Output at CALDONE less 100 µs later (% FS) | 0.08 | 0.19 | 0.30 | 0.02 | 0.06 | ±1 (project) |
-| Calibration block's read-out power (µW) | 0.026 | 0.018 | 0.029 | 0.037 | 0.548 | ≤ 1 (project) |
-| Demodulator noise over the amplifier's, each source where the switches put it | 0.57 | | 0.65 | | | ≤ 1 (project) |
-| VDD current in power-down, carrier running (nA) | 1.4 | 0.01 | 12.4 | 0.6 | 380 | ≤ 100 at tt (project) |
-| Wake-up, PD falling to bias and common mode within 10 mV (µs) | 55.8 | 63.0 | 41.8 | 57.8 | 21.8 | ≤ 200 (project) |
-| Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.36 | −1.04 | −0.02 | −0.12 | −0.03 | ±1 (project, pending) |
+| Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 0.997 | ≥ 0.95 (project) |
+| Calibrated code's sensitivity over the best code's, AC sweep | 0.977 | 0.916 | 0.923 | 0.964 | 0.939 | ≥ 0.95 (project, pending) |
+| Calibration time, RSTN to CALDONE (µs) | 1272 | 1264 | 1248 | 1264 | 1264 | ≤ 2000 (project) |
+| Output at CALDONE less 100 µs later (% FS) | 0.10 | 0.21 | 0.30 | 0.02 | 0.07 | ±1 (project) |
+| Calibration block's read-out power (µW) | 0.026 | 0.020 | 0.021 | 0.036 | 0.075 | ≤ 1 (project) |
+| Demodulator noise over the amplifier's, each source where the switches put it | 0.58 | | 0.67 | | | ≤ 1 (project) |
+| VDD current in power-down, carrier running (nA) | 0.38 | 0.24 | 3.8 | 0.34 | 21.3 | ≤ 100 at tt (project) |
+| Wake-up, PD falling to bias and common mode within 10 mV (µs) | 56.6 | 61.8 | 62.3 | 60.7 | 51.4 | ≤ 200 (project) |
+| Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.20 | −0.33 | −0.02 | −0.08 | −0.07 | ±1 (project) |
 
 The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.7 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
-`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches were added; with PD low they move the read-out span at tt by +0.14 %). Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
+`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold, ss_hot and, on the core with its park switches, ff_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 

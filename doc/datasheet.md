@@ -27,9 +27,9 @@ QTRIM sets its Q.
 | QTRIM2 to QTRIM0 | input | Q code, static, 4 nominal and 7 highest |
 | OUTP, OUTN | output | demodulated output, differential, DC proportional to the capacitance step |
 | RSTN | input | logic reset, active low; a calibration starts when it rises with CALEN high |
-| CALEN | input | high runs the core on the calibration's code, low on FTRIM3 to FTRIM0 |
-| CALDONE | output | high once the calibrated code is loaded and the read-out has settled at it |
-| PD | input | power-down, active high; the logic keeps its code |
+| CALEN | input | high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once |
+| CALDONE | output | high only while a finished calibration's code is on the core and the read-out has settled at it |
+| PD | input | power-down, active high, at any time; a calibration under way starts again after wake-up, a found code is kept |
 
 ## Operating conditions
 
@@ -55,48 +55,48 @@ simulates.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 200 mV | 478.8 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| function | >= 200 mV | 478.8 | 469.9 | 383.7 | 592.8 | 452.7 | extracted core, schematic bias, demodulator and calibration block |
-| linearity | <= 2 % FS | 0.9746 | 1.502 | 1.023 | 1.099 | 0.3063 | extracted core, schematic bias, demodulator and calibration block |
-| gain | >= 20 dB | 22.66 | 22.7 | 20.86 | 24.73 | 21.68 | extracted core, schematic bias, demodulator and calibration block |
-| f0_error | -4 to 4 % | 0.3052 | -0.6721 | -0.4298 | -0.4475 | -0.9491 | extracted core, schematic bias, demodulator and calibration block |
-| q_loaded | 2.5 to 6 | 3.236 | 3.388 | 3.22 | 3.353 | 3.072 | extracted core, schematic bias, demodulator and calibration block |
-| no_oscillation | <= 0.5 | 0.000693 | 0.0001758 | 0.0001868 | 0.007555 | 0.001665 | extracted core, schematic bias, demodulator and calibration block |
-| noise | <= 60 nV/rtHz | 42.5 |  | 53.76 |  |  | extracted core, schematic bias, demodulator and calibration block |
+| function_tt | >= 200 mV | 460.8 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| function | >= 200 mV | 460.8 | 449.1 | 367.9 | 568.6 | 432.8 | extracted core, schematic bias, demodulator and calibration block |
+| linearity | <= 2 % FS | 0.938 | 1.481 | 0.9661 | 1.088 | 0.3127 | extracted core, schematic bias, demodulator and calibration block |
+| gain | >= 20 dB | 22.42 | 22.45 | 20.62 | 24.47 | 21.44 | extracted core, schematic bias, demodulator and calibration block |
+| f0_error | -4 to 4 % | -0.02275 | -0.9753 | -0.7642 | -0.7545 | -1.297 | extracted core, schematic bias, demodulator and calibration block |
+| q_loaded | 2.5 to 6 | 3.176 | 3.325 | 3.163 | 3.284 | 3.014 | extracted core, schematic bias, demodulator and calibration block |
+| no_oscillation | <= 0.5 | 0.0007985 | 0.0002158 | 0.0002066 | 0.00795 | 0.002506 | extracted core, schematic bias, demodulator and calibration block |
+| noise | <= 60 nV/rtHz | 42.88 |  | 54.25 |  |  | extracted core, schematic bias, demodulator and calibration block |
 | power | <= 90 uW | 73.46 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| servo_phase_margin | >= 45 deg | 132.5 | 110.4 | 127.7 | 135.7 | 112.2 | extracted core, schematic bias, demodulator and calibration block |
-| startup | <= 200 us | 106.7 | 103.7 | 146.1 | 81.97 | 142.3 | extracted core, schematic bias, demodulator and calibration block |
-| model_gain | -1 to 1 dB | 0.1092 | 0.09795 | 0.1044 | 0.1174 | 0.1318 | model against the extracted core |
-| offset (stretch) | -5 to 5 mV (3sigma) | -1.55 to 3.529 (mean ± 3sigma, 20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| cmrr (stretch) | >= 35 dB | 34.34 to 58.25 (20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| startup_state | <= 10 mV | 0.004307 | 0.01113 | 0.1275 | 0.001393 | 0.3389 | extracted core, schematic bias, demodulator and calibration block |
+| servo_phase_margin | >= 45 deg | 131.7 | 111.1 | 127.2 | 135 | 111.8 | extracted core, schematic bias, demodulator and calibration block |
+| startup | <= 200 us | 106.9 | 103.3 | 146.5 | 81.76 | 142.9 | extracted core, schematic bias, demodulator and calibration block |
+| model_gain | -1 to 1 dB | 0.121 | 0.1141 | 0.1223 | 0.1307 | 0.1412 | model against the extracted core |
+| offset (stretch) | -5 to 5 mV (3sigma) | -0.9534 to 2.501 (mean ± 3sigma, 20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| cmrr (stretch) | >= 35 dB | 36.89 to 60.17 (20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| startup_state | <= 10 mV | 0.009707 | 0.01099 | 0.135 | 0.002097 | 0.3322 | extracted core, schematic bias, demodulator and calibration block |
 | startup_live | >= 40 mV | 56.92 | 60.66 | 64.75 | 50.2 | 52.83 | extracted core, schematic bias, demodulator and calibration block |
-| cross_swing | <= 50 mV | 33 | 37.88 | 36.31 | 30.98 | 29.82 | extracted core, schematic bias, demodulator and calibration block |
-| q_code | >= 1.15 | 1.241 | 1.315 | 1.297 | 1.214 | 1.184 | extracted core, schematic bias, demodulator and calibration block |
-| f0_mismatch | -4 to 4 % | -1.615 to 0.4993 (10 samples) |  | -2.028 to 2.461 (10 samples) |  |  | extracted core, schematic bias, demodulator and calibration block |
-| replica_error | -2 to 2 % | -0.4701 | 0.5793 | 0.6888 | 0.8547 | -1.205 | extracted core, schematic bias, demodulator and calibration block |
+| cross_swing | <= 50 mV | 31.32 | 35.94 | 34.64 | 29.06 | 28.01 | extracted core, schematic bias, demodulator and calibration block |
+| q_code | >= 1.15 | 1.226 | 1.295 | 1.28 | 1.198 | 1.172 | extracted core, schematic bias, demodulator and calibration block |
+| f0_mismatch | -4 to 4 % | -1.894 to 0.109 (10 samples) |  | -1.781 to 2.082 (10 samples) |  |  | extracted core, schematic bias, demodulator and calibration block |
+| replica_error | -2 to 2 % | -0.4721 | 0.5766 | 0.6784 | 0.8518 | -1.217 | extracted core, schematic bias, demodulator and calibration block |
 | demod_gain | >= 0.9 | 0.9497 | 0.9497 | 0.951 | 0.9471 | 0.9493 | schematic (demodulator alone) |
-| cal_idle_power | <= 1 uW | 0.02579 | 0.01765 | 0.02915 | 0.03658 | 0.548 | schematic (calibration block alone) |
+| cal_idle_power | <= 1 uW | 0.02633 | 0.01972 | 0.02139 | 0.03599 | 0.07471 | schematic (calibration block alone) |
 | cal_decisions | >= 8 | 8 | 8 | 8 | 8 | 8 | schematic (calibration block alone) |
-| cal_droop | -1 to 1 mV | -0.1766 | -0.159 | -0.6184 | -0.194 | -0.7712 | schematic (calibration block alone) |
-| cal_gain_ratio | >= 0.95 | 0.9946 | 0.935 | 0.9449 | 0.977 | 0.9531 | extracted core, schematic bias, demodulator and calibration block |
-| cal_readout_ratio | >= 0.95 | 1 | 1 | 1 | 1 | 1 | extracted core, schematic bias, demodulator and calibration block |
-| cal_time | <= 2000 us | 1270 | 1262 | 1246 | 1262 | 1262 | extracted core, schematic bias, demodulator and calibration block |
-| cal_done_error | -1 to 1 % FS | 0.08339 | 0.1919 | 0.2956 | 0.01703 | 0.06201 | extracted core, schematic bias, demodulator and calibration block |
+| cal_droop | -1 to 1 mV | -0.1751 | -0.159 | -0.617 | -0.193 | -0.7715 | schematic (calibration block alone) |
+| cal_gain_ratio | >= 0.95 | 0.9775 | 0.9157 | 0.9232 | 0.9641 | 0.939 | extracted core, schematic bias, demodulator and calibration block |
+| cal_readout_ratio | >= 0.95 | 1 | 1 | 1 | 1 | 0.9966 | extracted core, schematic bias, demodulator and calibration block |
+| cal_time | <= 2000 us | 1272 | 1264 | 1248 | 1264 | 1264 | extracted core, schematic bias, demodulator and calibration block |
+| cal_done_error | -1 to 1 % FS | 0.09667 | 0.2062 | 0.2979 | 0.01507 | 0.06619 | extracted core, schematic bias, demodulator and calibration block |
 | calctl_failures | <= 0 | 0 |  |  |  |  | RTL in Icarus, model's tables |
 | reset_unknown | <= 0 | 0 |  |  |  |  | RTL in Icarus |
 | calctl_drc | <= 0 | 0 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| calctl_setup_slow | >= 0 ns | 27.56 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| calctl_hold_slow | >= 0 ns | 0.6838 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| calctl_setup_fast | >= 0 ns | 28.96 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| calctl_hold_fast | >= 0 ns | 0.1927 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
+| calctl_setup_slow | >= 0 ns | 27.93 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
+| calctl_hold_slow | >= 0 ns | 0.446 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
+| calctl_setup_fast | >= 0 ns | 29.1 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
+| calctl_hold_fast | >= 0 ns | 0.1546 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
 | calctl_unrouted | <= 0 | 0 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| demod_noise | <= 1 | 0.5673 |  | 0.6523 |  |  | extracted core, schematic bias, demodulator and calibration block |
-| pd_current | <= 100 nA | 1.357 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| pd_current_corners (stretch) | <= 100 nA | 1.357 | 0.008881 | 12.4 | 0.6179 | 379.5 | extracted core, schematic bias, demodulator and calibration block |
-| wake | <= 200 us | 55.77 | 62.97 | 41.75 | 57.85 | 21.77 | extracted core, schematic bias, demodulator and calibration block |
-| wake_readout | -1 to 1 % FS | -0.3577 | -1.035 | -0.01829 | -0.1204 | -0.03376 | extracted core, schematic bias, demodulator and calibration block |
-| core_gain | >= 20 dB | 22.66 |  | 20.86 | 24.73 |  | extracted core, schematic bias and demodulator (core.toml) |
+| demod_noise | <= 1 | 0.5821 |  | 0.6693 |  |  | extracted core, schematic bias, demodulator and calibration block |
+| pd_current | <= 100 nA | 0.3838 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| pd_current_corners (stretch) | <= 100 nA | 0.3838 | 0.2389 | 3.778 | 0.3385 | 21.29 | extracted core, schematic bias, demodulator and calibration block |
+| wake | <= 200 us | 56.59 | 61.79 | 62.31 | 60.73 | 51.43 | extracted core, schematic bias, demodulator and calibration block |
+| wake_readout | -1 to 1 % FS | -0.2019 | -0.3304 | -0.01704 | -0.08142 | -0.07389 | extracted core, schematic bias, demodulator and calibration block |
+| core_gain | >= 20 dB | 22.42 |  | 20.62 | 24.47 |  | extracted core, schematic bias and demodulator (core.toml) |
 
 ## Model against transistors
 
@@ -126,13 +126,13 @@ Stage values at tt, half circuit, best trim code:
 
 | Corner | Span (mV), model / transistors | Linearity (% FS), model / transistors |
 |---|---|---|
-| tt | 468 / 478.8 | 0.003 / 0.9746 |
-| ss_cold | 424 / 469.9 | 0.004 / 1.502 |
-| ss_hot | 354 / 383.7 | 0.004 / 1.023 |
-| ff_cold | 590 / 592.8 | 0.003 / 1.099 |
-| ff_hot | 421 / 452.7 | 0.004 / 0.3063 |
+| tt | 468 / 460.8 | 0.003 / 0.938 |
+| ss_cold | 424 / 449.1 | 0.004 / 1.481 |
+| ss_hot | 354 / 367.9 | 0.004 / 0.9661 |
+| ff_cold | 590 / 568.6 | 0.003 / 1.088 |
+| ff_hot | 421 / 432.8 | 0.004 / 0.3127 |
 
-The model is small-signal, so its only bow comes from each sensor moving its own sense node. The transistors' read-out also carries the stages' large-signal behaviour and the carrier's harmonics, which the model leaves out, and its span lies +0 to +11 % from the model's.
+The model is small-signal, so its only bow comes from each sensor moving its own sense node. The transistors' read-out also carries the stages' large-signal behaviour and the carrier's harmonics, which the model leaves out, and its span lies -4 to +6 % from the model's.
 
 ![Transfer](transfer.png)
 
@@ -170,10 +170,12 @@ Typical process at 1.8 V, FTRIM held at 7 and QTRIM at 4, from the model. The be
 
 ## Calibration
 
-With CALEN high, a rising RSTN starts a calibration. The logic scans the 16 FTRIM codes with a 100 fF
+With CALEN high, a rising RSTN starts a calibration, and so does every rise of CALEN. The logic scans the 16 FTRIM codes with a 100 fF
 test capacitor driven on SNSP and then on SNSN, keeps the code and side of the largest demodulated
 output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
-settled at it. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+settled at it. CALEN falling abandons a scan and puts FTRIM3 to FTRIM0 on the core at once. A
+power-down during a scan starts the calibration again after wake-up, and one after CALDONE keeps the
+code, with CALDONE low from PD rising until 100 carrier periods after PD falls. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
 ΔC = -200 fF. The record below is `runs/calibration.txt`, written by `make calibration` on
 2026-12-24 (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
 code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a
@@ -212,7 +214,9 @@ filter, whose DC gain is the read-out's.
 
 PD high turns off the servo, both stage tails, the Q sources, the calibration's latch and the
 demodulator's re-bias divider, and stops the demodulator's clock. The reference diode keeps sinking
-IREF, which its own supply feeds. The rows `pd_current`, `wake` and `wake_readout` above give the VDD
+IREF, which its own supply feeds. For about 25 us after PD falls, switches in the core tie each
+feedback segment's gate to VCN and join each stage's outputs, common-mode tap and cross-coupled gates,
+so those slow nodes settle with the outputs. The rows `pd_current`, `wake` and `wake_readout` above give the VDD
 current with PD high and the carrier running, the time from PD falling until the bias nodes and the
 stages' output common mode settle within 10 mV, and the read-out 150 µs after PD falls against a plain
 read-out.
