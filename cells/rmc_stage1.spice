@@ -39,7 +39,11 @@ XMPP O1P G1P VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=
 XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-XMT T1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
+XMT T1 TG VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
+XRTP VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=4300 ; 4 Mohm a side, the tail's DC from VBN
+XRTN VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=4300
+XCTP O1P TG sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 ; 0.5 pF, output common mode into the tail's gate
+XCTN O1N TG sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 
 * Q CURRENT SOURCES
 XMQP O1P VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; half the Q diode's width, 0.59 uA at tt
@@ -88,8 +92,8 @@ XE2N XGN QTRIM2 QG2N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 XU2N QG2N QTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT NODE
-XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=44.68 l=44.68             ; 4.02 pF at code 0, stage 2's input adds the rest
-XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=44.68 l=44.68
+XCOP O1P VSS sky130_fd_pr__cap_mim_m3_1 w=41.76 l=41.76             ; 3.49 pF at code 0, stage 2's input and the tail taps add the rest
+XCON O1N VSS sky130_fd_pr__cap_mim_m3_1 w=41.76 l=41.76
 XTOP O1P VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
 XTON O1N VSS FTRIM3 FTRIM2 FTRIM1 FTRIM0 rmc_ftrim_shunt cu=0.3931 wsw=0.42
 .ends rmc_stage1

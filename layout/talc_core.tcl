@@ -1491,7 +1491,7 @@ proc talc::build {} {
 
     # STAGE 1 PIECES
     set cap1 [dict create]
-    foreach name {XCB XCD XCG XCF XCA XCBQ XCO} {
+    foreach name {XCB XCD XCG XCF XCA XCBQ XCO XCT} {
         dict set cap1 $name [talc::piece cap [talc::square $s1 $name] top bottom]
     }
     set td1 [talc::piece trim_series {*}[talc::pair $s1 XTD {cu wsw}] a b b3 b2 b1 b0]
@@ -1500,6 +1500,7 @@ proc talc::build {} {
     set rb1 [talc::piece res [talc::pair $s1 XRB l] $h n1 n2]
     set rm1 [talc::piece res [talc::pair $s1 XRM l] $h n1 n2]
     set rx1 [talc::piece res [talc::pair $s1 XRX l] $h n1 n2]
+    set rt1 [talc::piece res [talc::pair $s1 XRT l] $h n1 n2]
     foreach name {XFA XFB} {
         lassign [talc::pair $s1 $name {cx cy}] cx cy
         dict set seg1 $name [talc::piece fbseg [expr {sqrt($fb_area * $cx)}] [expr {sqrt($fb_area * $cy)}] $fb_resistor $h {*}$park]
@@ -1566,7 +1567,7 @@ proc talc::build {} {
         [list [dict get $cap1 XCBQ] {top XG1@ bottom VDD}] \
         [list [dict get $cap1 XCB] {top SNS@ bottom CARB}] \
         [list $td1 [concat {a SNS@ b G1@} $trim]]]
-    set row [talc::stage_row $y [list [list $inv1 {outp O1P outn O1N gp G1P gn G1N vbn VBN}]] $side]
+    set row [talc::stage_row $y [list [list $inv1 {outp O1P outn O1N gp G1P gn G1N vbn TG1}]] $side]
     set y [talc::channel $row]
 
     # stage 1 gate node
@@ -1585,6 +1586,7 @@ proc talc::build {} {
         [list $rx1 {n1 XCM1 n2 XG1@}] \
         [list $km1 {d O1@ g PARK s XCM1}] \
         [list $kx1 {d XCM1 g PARK s XG1@}] \
+        [list $rt1 {n1 VBN n2 TG1}] \
         [list $rb1 {n1 SNS@ n2 VSS}]]
     set row [talc::stage_row $y [list [list $well1 {}]] $side]
     set y [talc::channel $row]
@@ -1592,6 +1594,7 @@ proc talc::build {} {
     # stage 1 output node and stage 2 input
     set side [list \
         [list [dict get $cap1 XCO] {top O1@ bottom VSS}] \
+        [list [dict get $cap1 XCT] {top O1@ bottom TG1}] \
         [list $to1 [concat {node O1@} $trim]] \
         [list [dict get $cap2 XCD] {top G2@ bottom O1@}] \
         [list $td2 [concat {a O1@ b G2@} $trim]]]
