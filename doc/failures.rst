@@ -324,3 +324,99 @@ ss_cold, ss_hot, ff_cold and ff_hot 150 µs after PD falls, on the drawn core wi
 (``signoff sim signoff/talc.toml wake``, 2026-12-24), and the bias and common mode settle within
 10 mV in 51 to 62 µs. The switches and their wiring cost about 0.3 dB of gain at every corner
 (20.6 dB at ss_hot against 20.9) and 0.05 of loaded Q.
+
+Chain phase in AC and in a transient
+------------------------------------
+
+The calibration's record showed the AC sweep lagging a read-out transient by 8 to 12° at the
+demodulator at the slow corners. We split it on copies of the extracted netlist at ss_cold, code 5,
++100 fF, with the stage-2 output taken against the sense nodes at the carrier, differentially, over
+the 100 periods that end at 300 µs. One hypothesis was tested per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Phase (°)
+     - Gain
+   * - AC, carrier held high
+     - −59.8
+     - 12.9
+   * - transient, square carrier
+     - −52.5
+     - 14.4
+   * - transient, demodulator's clock held high
+     - −51.6
+     - 13.8
+   * - transient, 0.9 V sine carrier
+     - −54.9
+     - 14.3
+   * - transient, 20 mV sine carrier
+     - −60.8
+     - 13.3
+   * - transient, sensor rest value 2.4 pF (sense-node common mode 0.07 instead of 32 mV)
+     - −55.5
+     - 13.7
+   * - transient, 10 fF, sensor rest value 2 pF
+     - −52.5
+     - 15.1
+   * - transient, 10 fF, sensor rest value 2.4 pF
+     - −60.4
+     - 14.1
+
+The 20 mV sine agrees with AC within 1°, so the sweep and the transient's numerics are sound, and
+the difference comes with the carrier's size. The square wave's harmonics add 2.4° and the
+demodulator's switching under 1°. The difference needs a large swing at the stage-1 output, either
+its common mode (73 mV at the carrier at ss_cold, since stage 1 raises the sense nodes' 32 mV by
+2.3) or its differential signal, and it does not grow when both are present. With both small, the
+transient gives the sweep's answer within 0.4°.
+
+Every node was then compared between the two analyses. The transient's mean operating point is
+within 2.5 mV of the AC one everywhere, including the open FTRIM segments' plates. The whole
+difference appears between the sense nodes and the stage-1 gates (66° in AC, 73° in the transient),
+while the stage-1 gain from gate to output and stage 2 agree within 0.3°. The gate's load is mostly
+the feedback resistor, multiplied by the stage's gain, so we replaced the four stage-1 feedback NMOS
+by linear resistors of their operating-point conductance (106 kΩ). AC and the square-carrier
+transient then agree within 0.9° (−57.7 and −58.5°), and within 1.3° with all twelve segments
+replaced.
+
+The cause is the segments' conductance at the carrier. Measured through each segment, it is within
+0.5 % of the AC value on the P side, whose output swings 84 mV at the carrier, and 4.7 and 7.9 %
+above it on the N side, where the common mode and the signal add to 167 mV. A lone segment at the
+ss_cold operating point, its gate held at the channel's mid-point, shows why: its chord conductance
+rises by 2.3, 4.2, 6.1 and 8.4 % at 40, 80, 120 and 160 mV across it. At 0.10 V of overdrive the
+device is near weak inversion, where a channel with its gate on the mid-point passes a current that
+grows as sinh(VDS/2UT), and the bootstrap cancels only the even-order part. The AC sweep sees the
+conductance at zero swing.
+
+Hypotheses that did not explain it:
+
+- The model's 40/60 charge partition. With the lvt NMOS models set to 50/50 the gap stays at 7.6°.
+- Removing the feedback's PMOS halves, which carry under 0.1 nA at the carrier in either analysis,
+  changes the AC answer by 2.2° and 6 % of gain and the transient by under 0.1°. With them removed
+  the P-side stage-1 segments settle at −2 pV instead of +0.1 µV of drain-source voltage, and the
+  model then evaluates them with source and drain exchanged. The sweep's answer therefore carries
+  about 2° that depends only on the sign of a negligible voltage, but this is not the large-signal
+  difference.
+- The AC sweep holds the carrier high, so the demodulator's switches sit in one state. At tt that
+  accounts for about half of the 4.2° found there, at ss_cold under 1°.
+
+Attempt 1, four feedback segments in stage 1 (w = 4, l = 8, the stage-2 gate dividers), each with
+half the drain-source swing. On the schematic at ss_cold and code 8 the gap fell only from 5.0 to
+4.3° (AC −82.6 and −88.7°). A passive divider cannot drive the outermost segment's gate beyond the
+output, which a fourth segment would need (1.13 times the output swing), so that segment's gate
+lags its channel and adds a swing-dependent term of its own. Not adopted.
+
+Attempt 2, each segment's p-well on its gate-side terminal instead of the common-mode tap, with the
+gate dividers at the plain mid-point shares (0.25 and 0.75), so that no body effect needs tracking.
+On the schematic at ss_cold and code 8 the gap grew from 5.0 to 5.8°. Not adopted.
+
+What would remove the cause is more overdrive on the feedback devices or less swing across each of
+them. The overdrive is set by the servo, and VCN already runs within 151 mV of VDD at ff 105 °C and
+1.62 V, so a longer unit does not fit. A smaller common mode at the stage-1 output would remove
+about 3° at the slow corners (the 2.4 pF run above), which leaves 4 to 5°.
+
+The sweep's figures at the slow corners, ``cal_gain_ratio`` among them, therefore rest on a
+linearisation that the stage-1 feedback devices do not follow at full carrier. The read-out bench
+now records both phases at +100 fF at every corner (``readout.phase_transient_deg``,
+``readout.phase_ac_deg`` and their difference ``readout.phase_gap_deg``).

@@ -92,3 +92,26 @@ def linearity(x, y):
         raise MeasureError("the transfer line does not rise")
     deviation = y - (slope * x + offset)
     return float(100.0 * np.max(np.abs(deviation)) / span)
+
+
+def fundamental(time, signal, freq, periods):
+    """Complex amplitude of signal at freq over the last whole periods of a transient, resampled
+    onto an even grid, so that the simulator's own time steps do not weigh the sum."""
+    time, signal = _pairs(time, signal, 8, "fundamental")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("transient times must rise")
+    length = periods / freq
+    if not (periods >= 1 and time[-1] - time[0] >= length):
+        raise MeasureError(f"the transient is shorter than {periods} periods")
+    points = 200 * int(periods)
+    grid = time[-1] - length + np.arange(points) * length / points
+    values = np.interp(grid, time, signal)
+    return complex(2 * np.mean(values * np.exp(-2j * np.pi * freq * grid)))
+
+
+def phase_deg(time, reference, signal, freq, periods):
+    """Phase of signal against reference at freq, in degrees from -180 to 180; positive leads."""
+    base = fundamental(time, reference, freq, periods)
+    if abs(base) <= 1e-6 * np.max(np.abs(reference)):
+        raise MeasureError("the reference has no component at the frequency")
+    return float(np.degrees(np.angle(fundamental(time, signal, freq, periods) / base)))

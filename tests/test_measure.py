@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from talc import bench
-from talc.measure import MeasureError, bandwidth, best_code, centre_and_q, linearity, peak
+from talc.measure import (MeasureError, bandwidth, best_code, centre_and_q, fundamental, linearity, peak,
+                          phase_deg)
 
 
 def biquad(freq, f0, q):
@@ -131,3 +132,52 @@ def test_response_that_does_not_fall_3_db_fails():
 def test_garbled_transfer_line_fails(x, y):
     with pytest.raises(MeasureError):
         linearity(x, y)
+
+
+# PHASE AT THE CARRIER
+
+def uneven_time(stop, count):
+    steps = 1 + 0.5 * np.sin(np.arange(count) * 0.7)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def test_fundamental_amplitude_and_phase():
+    t = uneven_time(20e-6, 4000)
+    f = 500e3
+    value = fundamental(t, 0.3 + 0.05 * np.cos(2 * np.pi * f * t - 0.4), f, 10)
+    assert abs(value) == pytest.approx(0.05, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-0.4, abs=1e-3)
+
+
+def test_phase_lead_and_lag_in_both_orders():
+    t = uneven_time(20e-6, 4000)
+    f = 500e3
+    reference = np.sin(2 * np.pi * f * t)
+    signal = 3.0 * np.sin(2 * np.pi * f * t + np.radians(25))
+    assert phase_deg(t, reference, signal, f, 10) == pytest.approx(25, abs=0.05)
+    assert phase_deg(t, signal, reference, f, 10) == pytest.approx(-25, abs=0.05)
+
+
+def test_phase_ignores_the_harmonics_of_a_square_wave():
+    t = uneven_time(20e-6, 8000)
+    f = 500e3
+    square = np.sign(np.sin(2 * np.pi * f * t))
+    shifted = np.sin(2 * np.pi * f * t - np.radians(60))
+    assert phase_deg(t, square, shifted, f, 10) == pytest.approx(-60, abs=0.5)
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.linspace(0, 20e-6, 100), np.full(100, np.nan)),
+    (np.linspace(20e-6, 0, 100), np.ones(100)),
+    (np.linspace(0, 5e-6, 100), np.ones(100)),
+    (np.linspace(0, 20e-6, 100), np.ones(99)),
+])
+def test_garbled_transient_fails(time, signal):
+    with pytest.raises(MeasureError):
+        fundamental(time, signal, 500e3, 10)
+
+
+def test_phase_without_a_reference_fails():
+    t = np.linspace(0, 20e-6, 4000)
+    with pytest.raises(MeasureError):
+        phase_deg(t, np.ones_like(t), np.sin(2 * np.pi * 500e3 * t), 500e3, 10)
