@@ -25,15 +25,21 @@ Xrefsource reference VBQ VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=8 ad=2.61 as=2.61
 Xref reference foot VSS sky130_fd_pr__res_high_po w=0.35 l=300.5 ; 300 k at tt with the head
 
 * SERVO AMPLIFIER
+* The drive pfet runs near the loads' current density, which holds the stage node within about 10 mV of the
+* mirror node at every corner. Both inputs and both loads then see equal voltages, and VCN's level reaches
+* the inputs only through the first stage's gain.
 Xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a unit, about 0.45 uA
-Xinplus mirror sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt for tail headroom at ss_cold, large for offset
-Xinminus VCN reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches the plus input
-Xload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for output resistance; small, keeps the mirror pole high
-* The output load is 25 % wider than the mirror diode. VCN sits about 0.7 V above the mirror node, so the
-* output load sees a smaller drain voltage, and the skew cancels the input offset this would call for.
-* The replica error is -1.2 to +0.9 % over the corners with it.
-Xloadout VCN mirror VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; skewed, see above
-Xcomp VCN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; dominant pole, about 4 pF
+Xinplus stage sense tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt for tail headroom at ss_cold, large for offset
+Xinminus mirror reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches the plus input
+Xload mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion, keeps the inputs' drains 0.2 V over the tail at ff_hot_lowv
+Xloadstage stage mirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches the diode
+
+* OUTPUT STAGE
+Xdrive VCN stage VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; two load units for the sink's current; weak inversion, saturated with 150 mV across
+Xdrivesink VCN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tail copy, about 0.5 uA at VCN
+Xzero stage split VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 k, above 1/gm of the drive, so the Miller zero sits in the left half-plane
+Xmiller split VCN sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, dominant pole
+Xcomp VCN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF, keeps VCN's impedance at the carrier
 
 * VCP TIE
 * A netlist cannot join two ports, so VCP is held at VSS by a short poly strap. It carries no DC current.
@@ -70,6 +76,8 @@ CWSENSE sense VSS 5f
 CWREFERENCE reference VSS 5f
 CWTAIL tail VSS 5f
 CWMIRROR mirror VSS 5f
+CWSTAGE stage VSS 5f
+CWSPLIT split VSS 5f
 CWSTRAP strap VSS 5f
 CWPDBAR pdbar VSS 5f
 CWPARKHOLD parkhold VSS 5f
