@@ -397,9 +397,7 @@ Review of the calibration and power-down as built
 
 Measured on the landed circuit: CI on a clean clone, a calibration transient read as a waveform,
 the logic alone in Icarus under mode changes, and the calibrate bench on a loaded machine. A
-reading of the plan for the repairs added J3 to J5. H4 (the AC sweep against the transient) and H6
-(CMRR against the draw) stand in ``signoff/pending`` with their rows. J1 and J2 apply once the bias
-is drawn.
+reading of the plan for the repairs added J3 to J5. J1 and J2 apply once the bias is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +436,19 @@ is drawn.
      - No bench sets a time limit of its own. A run is bounded by its stop time and step, and
        the sign-off tool's ``minutes`` is the only clock.
      - CI's wall time on a clean clone
+   * - H4
+     - The AC sweep and a read-out transient disagree by 8 to 12° at the demodulator at the slow
+       corners, and nobody knew all of why.
+     - medium
+     - Found, and reduced but not removed. The stage-1 feedback NMOS, at 0.10 V of overdrive, pass
+       a current that grows faster than their drain-source voltage even with the gate on the
+       channel's mid-point, so their conductance at the carrier rises with the output's swing (5 to
+       8 % on the side where the common mode adds to the signal at ss_cold), which the sweep does not
+       see. With linear resistors in their place the two agree within 1°. Four segments and p-wells
+       on each segment did not help. The common-mode feedback of H6 takes the gap from 7.3 to 6.1° at
+       ss_cold. ``cal_gain_ratio`` stays in ``signoff/pending``.
+     - ``readout.phase_gap_deg`` at five corners in CI (transient less AC, +100 fF); one experiment
+       a hypothesis in ``doc/failures.rst``
    * - H5
      - 380 nA in power-down at ff_hot, almost all in the calibration block's minimum-length
        PMOS held off across the supply.
@@ -445,6 +456,15 @@ is drawn.
      - Those PMOS are 0.25 µm long and widened to keep their drive (clock buffer, test drivers,
        latch tail), or 0.5 µm long where they only hold a level (COMP driver, result latch).
      - ``pd_current_corners`` at every corner; ``cal_idle_power`` and ``cal_decisions`` kept
+   * - H6
+     - The CMRR stretch row moved across its limit when the draw moved, with the circuit unchanged.
+     - medium
+     - Stage 1's output common mode now feeds its tail's gate through two 0.5 pF taps, so stage 1
+       no longer raises the sense nodes' common mode at the slow corners, and less of it reaches
+       the later mismatch. The stretch rows are judged in CI's draw at tt and recorded in a second
+       draw at tt and ss_cold.
+     - ``cmrr`` and ``offset`` in CI at tt; ``make mismatch``, second fixed-seed draw of 20 samples
+       at tt and ss_cold (``runs/mismatch.txt``)
    * - J3
      - Parking the stage outputs at VDD would make the feedback gates' step at wake-up larger.
      - high

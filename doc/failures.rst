@@ -134,6 +134,87 @@ w = 4 / l = 8 loads gives -1.2 to +0.9 %. Loads of w = 8 / l = 8 with inputs of 
 dropped the phase margin at ss_cold to 40° (mirror and input poles near the 230 kHz crossover),
 so the inputs stayed at l = 4 (w = 24) and the loads small.
 
+Servo at ff 105 °C and 1.62 V
+-----------------------------
+
+The single-stage servo amplifier left the replica 3.3 % off the reference at ff, 105 °C and 1.62 V,
+with res and cap low, against −1.2 to +0.9 % at the five corners. The output load's 25 % skew was
+not the main offset. The plus input had 0.1 to 0.3 V across it and the minus input 0.9 to 1.0 V, and
+these l = 4 lvt devices change their current by about 0.15 per volt of drain voltage. Without the
+skew the error was +7 to +15 % at every corner. The skew cancelled it with an offset that follows
+temperature, which the drain-voltage offset does not, so it held only over a band. At that crossing
+the plus input had 91 mV and the output load 151 mV across them, both left saturation, and the loop
+gain was 15.9 dB.
+
+The table gives the replica error in percent (runs of the servo bench on the drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - tt
+     - −0.47
+     - 0.42
+     - 0.37
+     - 0.12
+   * - ss_cold
+     - 0.58
+     - 1.74
+     - 0.34
+     - 0.13
+   * - ss_hot
+     - 0.68
+     - −0.08
+     - 1.21
+     - 0.12
+   * - ff_cold
+     - 0.85
+     - 1.85
+     - 0.40
+     - 0.14
+   * - ff_hot
+     - −1.22
+     - −1.23
+     - 0.96
+     - 0.13
+   * - ss −40 °C, res and cap low
+     - 1.26
+     - 2.82
+     - 0.47
+     - 0.18
+   * - ff 105 °C, res and cap high
+     - −1.72
+     - −1.63
+     - 0.77
+     - 0.09
+   * - ff 105 °C, 1.62 V
+     - 3.27
+     - 0.23
+     - 5.77
+     - 0.16
+
+Attempt 1, one stage with weak-inversion loads (w = 16, l = 4, the output load 12.5 % wider). The
+lower load VSG lifted the mirror node and left 0.24 V across the plus input at the crossing, which
+then met, but the cold corners came out high and the hot ones low, because the skew still follows
+temperature. Not adopted.
+
+Attempt 2, two stages with equal w = 4, l = 8 loads, a pfet common-source output and a Miller
+capacitor with a zero resistor. With those loads both input drains sat only 62 and 90 mV above the
+tail, the first stage's gain was about 6, and the w = 8 output pfet was in triode with 156 mV across
+it. Not adopted.
+
+Attempt 3, adopted: attempt 2's two stages with attempt 1's weak-inversion loads and no skew. Both
+inputs and both loads see equal voltages, so VCN's level reaches the inputs only through the first
+stage's gain. The drive pfet (w = 32, l = 4) has 145 mV across it at the crossing with 71 mV of
+saturation voltage, and the loop gain there is 61.3 dB. A 4 pF Miller capacitor in series with
+200 kΩ gives 71.6 to 77.0° of phase margin. The 4 pF on VCN stays, so VCN's impedance at the carrier
+is as before. With the reference cut to 225 kΩ, so that VCN sits 75 mV under VDD, the error is still
++0.34 % with 36 dB of loop gain.
+
 Replica off the core's common mode
 ----------------------------------
 
@@ -169,6 +250,26 @@ rose only to 2.43 (ss_hot) to 2.78 (ff_cold) and the noise at ss_hot stayed at 6
 The stretch row stays unmet at ss_cold. The demodulated offset at ss_cold follows from the same
 cause: at the slow corners the baseline MIM is 11.5 % larger than the sensor's rest value, and
 the carrier's common-mode residue reaches the output through the mismatch.
+
+Common-mode feedback into the stage-1 tail, adopted
+---------------------------------------------------
+
+The CMRR stretch row's worst sample moved across its limit when the draw moved (38.0 to 34.3 dB at
+tt), and at ss_cold it is missed in every draw. At ss_cold stage 1 raises the sense nodes' common
+mode by 2.3 at the carrier, because its tail has only 64 mV and is in triode, and every later
+mismatch turns that common mode into signal. It also widens the phase gap between AC and the
+transient (see below).
+
+Attempt, adopted. Stage 1's tail no longer takes its gate from VBN directly. Its gate hangs from
+VBN through 4 MΩ on each side and from each output through a 0.5 pF MIM, so a common-mode rise at
+the outputs raises the tail current, which pulls the outputs back down. The signal's halves cancel
+at the tail's gate, which is a virtual ground for them, so each output sees the tap as 0.5 pF to
+ground, and the output MIM is 0.5 pF smaller to keep the centre frequency. On the schematic at tt
+and ss_hot the tune bench's f0, Q, gain and noise move by under 0.05 %, 0.1 %, 0.01 dB and
+0.1 nV/√Hz. Twenty samples of the CMRR bench at ss_cold on the schematic went from 32.4 to 39.4 dB
+at their worst. On the drawn core (807 × 778 µm instead of 726 × 778 µm), at ss_cold, linearity
+went from 1.48 to 0.98 % FS, the span from 449 to 427 mV and the read-out 150 µs after PD falls
+from −0.33 to −0.47 % FS; at ss_hot the gain fell from 20.6 to 20.5 dB.
 
 Noise at ss_hot
 ---------------
@@ -413,8 +514,12 @@ On the schematic at ss_cold and code 8 the gap grew from 5.0 to 5.8°. Not adopt
 
 What would remove the cause is more overdrive on the feedback devices or less swing across each of
 them. The overdrive is set by the servo, and VCN already runs within 151 mV of VDD at ff 105 °C and
-1.62 V, so a longer unit does not fit. A smaller common mode at the stage-1 output would remove
-about 3° at the slow corners (the 2.4 pF run above), which leaves 4 to 5°.
+1.62 V, so a longer unit does not fit. A smaller common mode at the stage-1 output removes part of
+it at the slow corners (about 3° with the sense nodes' common mode nulled, the 2.4 pF run above).
+
+Attempt 3, the common-mode feedback into the stage-1 tail (see above), adopted for the CMRR. In the
+read-out bench on the drawn core the gap went from 7.3 to 6.1° at ss_cold and from 4.2 to 4.1° at tt.
+The rest comes with the signal's own swing, which is the read-out's full scale.
 
 The sweep's figures at the slow corners, ``cal_gain_ratio`` among them, therefore rest on a
 linearisation that the stage-1 feedback devices do not follow at full carrier. The read-out bench

@@ -21,9 +21,9 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
 
 ## Design
 
-Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.12 capacitive divider (0.10 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
+Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.12 capacitive divider (0.10 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. Stage 1's tail takes its gate from VBN through 4 MΩ on each side and from each output through a 0.5 pF MIM. A common-mode swing at the outputs then moves the tail current against itself, while the signal's halves cancel at the tail's gate. Without it, stage 1 raises the sense nodes' common mode at the slow corners, where its tail has only 64 mV. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
 
-The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a five-transistor OTA, which sets VCN. Each feedback resistor is split into series segments (two in stage 1, four in stage 2), with about 0.15 V of overdrive at tt and 0.10 V at ss_cold. Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The feedback devices and the replica sit in isolated p-wells (deep n-well) tied to the common mode, so their threshold carries no body effect at DC and VCN keeps at least 150 mV of headroom at the hot corners. The replica drop then matches the reference drop within −1.2 to +0.9 % over the corners. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
+The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a two-stage amplifier, which sets VCN. Its input stage has equal loads in weak inversion, so both inputs see the same drain voltage, and a pfet common-source stage with a Miller capacitor drives VCN. At ff 105 °C and 1.62 V, where VCN sits 151 mV under VDD, the loop keeps 61 dB of gain. Each feedback resistor is split into series segments (two in stage 1, four in stage 2), with about 0.15 V of overdrive at tt and 0.10 V at ss_cold. Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The feedback devices and the replica sit in isolated p-wells (deep n-well) tied to the common mode, so their threshold carries no body effect at DC and VCN keeps at least 150 mV of headroom at the hot corners. The replica drop then matches the reference drop within 0.1 to 0.2 % over the corners and the crossings of `make crossings`. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
 
 ### Self-calibration
 
@@ -107,7 +107,7 @@ All figures are from the extracted core: talc_core as drawn by `layout/talc_core
 
 The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.7 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
-`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold, ss_hot and, on the core with its park switches, ff_hot. The two analyses disagree by 8 to 12° of phase at the demodulator, and the transient is taken as the reference (`doc/failures.rst`). The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
+`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold, ss_hot and, on the core with its park switches, ff_hot. The two analyses disagree in phase at the demodulator because the stage-1 feedback NMOS, at 0.10 V of overdrive at ss_cold, pass a current that grows faster than their drain-source voltage, so their conductance at the carrier rises with the output's swing, which the sweep linearises away. The transient is taken as the reference (`doc/failures.rst`), and the read-out bench records both phases at every corner. The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
@@ -125,7 +125,7 @@ The core is drawn by one Magic script, `layout/talc_core.tcl`, which `make layou
 
 | Item | Figure |
 |---|---|
-| Size | 726 × 778 µm (0.56 mm²) |
+| Size | 807 × 778 µm (0.63 mm²) |
 | DRC | clean, in the kit's KLayout deck and in Magic's rules |
 | LVS | matched |
 | Core gain on its own configuration (`signoff/core.toml`), tt, ss_hot, ff_cold | 22.7, 20.8, 24.7 dB |
