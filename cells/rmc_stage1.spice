@@ -40,8 +40,10 @@ XMNP O1P G1P T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd
 XMPN O1N G1N VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 XMNN O1N G1N T1 VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 XMT T1 TG VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28   ; 30 bias units, 30 uA
-XRTP VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=4300 ; 4 Mohm a side, the tail's DC from VBN
-XRTN VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=4300
+XRTP VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=1076 ; 1 Mohm a side, the tail's DC from VBN; corner near 50 kHz with the gate
+XRTN VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=1076
+XKTP TG PARK VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; park switch, one a side; holds the tail's gate on VBN while the outputs settle
+XKTN TG PARK VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCTP O1P TG sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 ; 0.5 pF, output common mode into the tail's gate
 XCTN O1N TG sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
 

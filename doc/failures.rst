@@ -261,15 +261,24 @@ mismatch turns that common mode into signal. It also widens the phase gap betwee
 transient (see below).
 
 Attempt, adopted. Stage 1's tail no longer takes its gate from VBN directly. Its gate hangs from
-VBN through 4 MΩ on each side and from each output through a 0.5 pF MIM, so a common-mode rise at
+VBN through 1 MΩ on each side and from each output through a 0.5 pF MIM, so a common-mode rise at
 the outputs raises the tail current, which pulls the outputs back down. The signal's halves cancel
 at the tail's gate, which is a virtual ground for them, so each output sees the tap as 0.5 pF to
 ground, and the output MIM is 0.5 pF smaller to keep the centre frequency. On the schematic at tt
 and ss_hot the tune bench's f0, Q, gain and noise move by under 0.05 %, 0.1 %, 0.01 dB and
 0.1 nV/√Hz. Twenty samples of the CMRR bench at ss_cold on the schematic went from 32.4 to 39.4 dB
-at their worst. On the drawn core (807 × 778 µm instead of 726 × 778 µm), at ss_cold, linearity
+at their worst. On the drawn core (first cut, 807 × 778 µm instead of 726 × 778 µm), at ss_cold, linearity
 went from 1.48 to 0.98 % FS, the span from 449 to 427 mV and the read-out 150 µs after PD falls
 from −0.33 to −0.47 % FS; at ss_hot the gain fell from 20.6 to 20.5 dB.
+
+The first cut had 4 MΩ on each side and no switch. With the two-stage servo beside it, CI on a clean
+clone then failed at ss_cold: the read-out 150 µs after PD falls was −1.20 % FS, stage 1's output
+common mode took 82 µs to settle, and the output at CALDONE was 1.21 % FS off its value 100 µs later
+(0.91 % at ss_hot, 0.43 % at tt). The tap turns the tail's gate into a slow node inside a loop, so a
+common-mode step settles with the 2 MΩ and the gate's 6 pF stretched by the loop gain. The tail's
+gate now hangs from VBN through 1 MΩ on each side, and a park switch on each side ties it to VBN
+while PARK is high. At ss_cold the read-out 150 µs after PD falls is then −0.29 % FS and stage 1's
+common mode settles in 38 µs.
 
 Noise at ss_hot
 ---------------

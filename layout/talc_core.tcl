@@ -1508,6 +1508,7 @@ proc talc::build {} {
     set fp1 [talc::piece mos $pfet {*}[talc::pair $s1 XFP {w l}] 1 d g s VDD]
     set km1 [talc::piece mos $nlvt {*}[talc::pair $s1 XKM {w l}] 1 d g s VSS]
     set kx1 [talc::piece mos $nlvt {*}[talc::pair $s1 XKX {w l}] 1 d g s VSS]
+    set kt1 [talc::piece mos $nlvt {*}[talc::pair $s1 XKT {w l}] 1 d g s VSS]
     set mq1 [talc::piece mos $pfet {*}[talc::pair $s1 XMQ {w l}] 1 d g s VDD]
     set qt1 {}
     foreach k {0 1 2} {
@@ -1587,6 +1588,7 @@ proc talc::build {} {
         [list $km1 {d O1@ g PARK s XCM1}] \
         [list $kx1 {d XCM1 g PARK s XG1@}] \
         [list $rt1 {n1 VBN n2 TG1}] \
+        [list $kt1 {d TG1 g PARK s VBN}] \
         [list $rb1 {n1 SNS@ n2 VSS}]]
     set row [talc::stage_row $y [list [list $well1 {}]] $side]
     set y [talc::channel $row]

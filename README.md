@@ -21,7 +21,7 @@ TALC is a microwatt front end for differential capacitive sensors on SKY130. It 
 
 ## Design
 
-Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.12 capacitive divider (0.10 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. Stage 1's tail takes its gate from VBN through 4 MΩ on each side and from each output through a 0.5 pF MIM. A common-mode swing at the outputs then moves the tail current against itself, while the signal's halves cancel at the tail's gate. Without it, stage 1 raises the sense nodes' common mode at the slow corners, where its tail has only 64 mV. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
+Each Rm-C stage is a fully differential CMOS inverter starved by one NMOS tail, with a triode NMOS from output to gate as its feedback resistor. The inverter's nfet_01v8_lvt runs in weak inversion (gm/Id 24 at tt) and its pfet_01v8 in moderate inversion (gm/Id 17). The input reaches the gate through Cd. A gate-side MIM sets the differential gate swing of stage 1 near 30 mV at full scale, a compromise between the pair's noise and its linearity. A cross-coupled PMOS pair, driven through a 0.12 capacitive divider (0.10 with the pair's own gate capacitance), cancels most of the output conductance and sets the Q. Stage 1's tail takes its gate from VBN through 1 MΩ on each side and from each output through a 0.5 pF MIM. A common-mode swing at the outputs then moves the tail current against itself, while the signal's halves cancel at the tail's gate. Without it, stage 1 raises the sense nodes' common mode at the slow corners, where its tail has only 64 mV. The 4-bit FTRIM switches binary MIM segments on Cd, the gate node and the output node of both stages together, so the centre frequency goes as 1/C and the best-code gain does not follow the MIM and poly spread. Stage 2 has a Cd share of 0.075 and a 0.4 pF Cf, which keep its gain, its gate swing and its lag at the carrier (about 30° at ss_hot) near those of a 0.05 share. The read-out's linearity depends on that lag, because it turns stage 1's small phase lead at full scale into a gain that cancels stage 1's compression.
 
 The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_high_po with a two-stage amplifier, which sets VCN. Its input stage has equal loads in weak inversion, so both inputs see the same drain voltage, and a pfet common-source stage with a Miller capacitor drives VCN. At ff 105 °C and 1.62 V, where VCN sits 151 mV under VDD, the loop keeps 61 dB of gain. Each feedback resistor is split into series segments (two in stage 1, four in stage 2), with about 0.15 V of overdrive at tt and 0.10 V at ss_cold. Each segment's gate hangs from VCN through 4 MΩ and follows the output through a MIM divider, set so that the gate tracks the channel's mid-point and the body effect. The feedback devices and the replica sit in isolated p-wells (deep n-well) tied to the common mode, so their threshold carries no body effect at DC and VCN keeps at least 150 mV of headroom at the hot corners. The replica drop then matches the reference drop within 0.1 to 0.2 % over the corners and the crossings of `make crossings`. The demodulator AC-couples the stage-2 outputs to a 0.4 V re-bias and chops them with four transmission gates into two RC low-passes.
 
@@ -72,7 +72,7 @@ The read-out benches instantiate `talc` with these lines and PD at VSS, since no
 
 PD high breaks the strap from the reference diode to VBN and pulls VBN to VSS, so both stage tails, the Q sink and the servo turn off while the diode keeps sinking IREF. VBQ and VCN are parked at VDD, which turns off the Q sources and the calibration block's comparator and follower. The demodulator's re-bias divider is opened at its top, and its clock input becomes a NAND with the complement of PD, so CK and the logic's CLK stop and the logic keeps its code. The stage gates and outputs rest 0.3 to 0.6 V below VDD, where each inverter's PMOS, diode-connected through the feedback, carries only the tail's leakage.
 
-The core's slow nodes are held while the chain wakes. The bias makes PARK (and its complement PARKB), which is high in power-down and for about 25 µs after PD falls, from a 4 MΩ and 6 pF delay that draws no current in either state. While PARK is high, a PMOS switch ties each feedback segment's gate to VCN, so the outputs' step at wake-up reaches no gate, and NMOS switches join each stage's outputs, its common-mode tap (which also biases the feedback devices' p-well) and its cross-coupled gates, which would otherwise settle through 2.5 to 4 MΩ. IREF keeps flowing from its own supply and is reported apart.
+The core's slow nodes are held while the chain wakes. The bias makes PARK (and its complement PARKB), which is high in power-down and for about 25 µs after PD falls, from a 4 MΩ and 6 pF delay that draws no current in either state. While PARK is high, a PMOS switch ties each feedback segment's gate to VCN, so the outputs' step at wake-up reaches no gate, and NMOS switches join each stage's outputs, its common-mode tap (which also biases the feedback devices' p-well) and its cross-coupled gates, which would otherwise settle through 2.5 to 4 MΩ. A third pair of switches holds stage 1's tail gate on VBN. IREF keeps flowing from its own supply and is reported apart.
 
 ## Results
 
@@ -111,7 +111,14 @@ The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.7 µW 
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
-Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.0 to +2.5 % at tt and ss_hot (project row `f0_mismatch`), on codes 6 to 8 and 2 to 3. The stretch rows ran at tt with 20 samples: the offset is 3.53 mV (3σ, limit 5 mV), met, and the CMRR 34.3 dB at its worst sample (limit 35 dB), missed. The samples were drawn again when the bias gained its power-down devices, since each device's draw follows its place in the netlist; the previous draw gave 3.13 mV and 38.0 dB. At ss_cold, outside CI, they are missed: 9.87 mV and 34.7 dB on the extracted core (`runs/mismatch.txt`), against 5.07 mV and 31.8 dB on the schematic. The stage-1 tail has only 64 mV there, and three attempts to give it more cost too much Q and noise (`doc/failures.rst`). Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+Ten fixed-seed mismatch samples of the tune bench keep the centre frequency within −2.3 to +2.1 % at tt and −2.4 to +3.0 % at ss_hot (project row `f0_mismatch`, `runs/mismatch.txt`). The stretch rows are judged in CI's draw of 20 samples at tt and recorded by `make mismatch` in that draw at ss_cold and in a second, independent draw at tt and ss_cold (`runs/mismatch.txt`, 2026-12-24, extracted core, the circuit of this release). Stage 1's tail taps were added for them: at ss_cold the worst CMRR of 20 samples went from 32.4 to 35.7 dB in CI's draw, and the offset's 3σ from 7.5 to 6.0 mV.
+
+| Stretch row | CI's draw, tt | CI's draw, ss_cold | Second draw, tt | Second draw, ss_cold | Limit |
+|---|---|---|---|---|---|
+| Offset, 3σ of 20 samples (mV) | 2.64 | 6.04 | 2.22 | 4.58 | ≤ 5 |
+| CMRR, worst of 20 samples (dB) | 41.8 | 35.7 | 43.6 | 41.9 | ≥ 35 |
+
+The tt column of CI's draw is from a run of the offset and CMRR benches on this circuit before CI. The offset at ss_cold follows from the carrier's common-mode residue: at the slow corners the baseline MIM is 11.5 % larger than the sensor's rest value. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ### Model
 
@@ -125,7 +132,7 @@ The core is drawn by one Magic script, `layout/talc_core.tcl`, which `make layou
 
 | Item | Figure |
 |---|---|
-| Size | 807 × 778 µm (0.63 mm²) |
+| Size | 766 × 778 µm (0.60 mm²) |
 | DRC | clean, in the kit's KLayout deck and in Magic's rules |
 | LVS | matched |
 | Core gain on its own configuration (`signoff/core.toml`), tt, ss_hot, ff_cold | 22.7, 20.8, 24.7 dB |
@@ -145,7 +152,7 @@ The totals include the fringe between each MIM's plates, about 4.5 % of a single
 
 Four planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`. The bias's reference diode drawn two tail units wide (`tests/faults/wide_reference_diode.patch`) halves every bias current and must make the gain row fail; it moves the model's figures with it, and in a model run under this fault (2026-12-23) the gain fell to 11.1 to 13.9 dB, stage 1's gm from 529 to 278 µS at tt, and the model still followed the transistors within 0.07 dB. The logic's SIDE line tied low (`tests/faults/side_read_snsp.patch`), so that the SNSN pass is read in the SNSP pass's direction, must make the `calctl` testbench report failures; it keeps a code of negative in-phase sensitivity at −200 and −100 fF at every corner.
 
-`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, from the run of 2026-12-23). Every locked row holds there. The lowest figures are 20.9 dB of gain, a Q of 3.00 and 54.0 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −1.0 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.8 to +2.6 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The project row on the servo's replica error is missed at ff 105 °C and 1.62 V (+3.3 %), where VCN has only 151 mV of headroom, and stands in `signoff/pending`.
+`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, 2026-12-24, this release). Every locked row holds there. The lowest figures are 20.2 dB of gain, a Q of 2.88 and 54.1 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −2.5 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.9 to +3.2 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The servo's replica error is 0.09 to 0.18 % at the crossings, and VCN keeps 145 mV of headroom and 61 dB of loop gain at ff 105 °C and 1.62 V. The project row on the Q code is missed at ss −40 °C with low passives (1.145 against 1.15) and stands in `signoff/pending`.
 
 On the schematic the trim spans 1.96 to 1.98 times in frequency with steps of 6.6 to 6.9 %. On the extracted core the five corners land on codes 3 (ss_hot) to 13 (ff_cold), because the drawn MIMs of the gate and output nodes leave room for the capacitance that the layout adds. The span was not measured again on the extracted core.
 
