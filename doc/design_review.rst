@@ -445,8 +445,8 @@ reading of the plan for the repairs added J3 to J5. J1 and J2 apply once the bia
        channel's mid-point, so their conductance at the carrier rises with the output's swing (5 to
        8 % on the side where the common mode adds to the signal at ss_cold), which the sweep does not
        see. With linear resistors in their place the two agree within 1°. Four segments and p-wells
-       on each segment did not help. The common-mode feedback of H6 takes the gap from 7.3 to 6.1° at
-       ss_cold. ``cal_gain_ratio`` stays in ``signoff/pending``.
+       on each segment did not help. The common-mode feedback of H6 takes the gap from 7.3 to 5.8° at
+       ss_cold; CI gives 3.9 to 5.8° over the five corners. ``cal_gain_ratio`` stays in ``signoff/pending``.
      - ``readout.phase_gap_deg`` at five corners in CI (transient less AC, +100 fF); one experiment
        a hypothesis in ``doc/failures.rst``
    * - H5
@@ -461,8 +461,8 @@ reading of the plan for the repairs added J3 to J5. J1 and J2 apply once the bia
      - medium
      - Stage 1's output common mode now feeds its tail's gate through two 0.5 pF taps, so stage 1
        no longer raises the sense nodes' common mode at the slow corners, and less of it reaches
-       the later mismatch. The stretch rows are judged in CI's draw at tt and recorded in a second
-       draw at tt and ss_cold.
+       the later mismatch. The stretch rows are judged in CI's draw at tt (2.2 mV, 40.5 dB) and recorded
+       in a second draw at tt and ss_cold; the offset at ss_cold stays missed in CI's draw (6.0 mV).
      - ``cmrr`` and ``offset`` in CI at tt; ``make mismatch``, second fixed-seed draw of 20 samples
        at tt and ss_cold (``runs/mismatch.txt``)
    * - J3

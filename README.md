@@ -76,38 +76,39 @@ The core's slow nodes are held while the chain wakes. The bias makes PARK (and i
 
 ## Results
 
-All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone of commit 77d9a87 on 2026-12-24, which has the core's park switches; the only later change to the circuit's files renames a variable in the layout script. CI prints every row with its worst corner on every landing.
+All figures are from the extracted core: talc_core as drawn by `layout/talc_core.tcl`, extracted by Magic with capacitance only and put back into the whole circuit, beside the schematics of talc_bias, talc_demod and talc_cal (junction areas and estimated wire loads). They come from the CI run (`.ci/run`) on a clean clone of commit bc18837 on 2026-12-24, which has stage 1's tail taps and the two-stage servo. CI prints every row with its worst corner on every landing.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Span, +200 fF less −200 fF (mV) | 461 | 449 | 368 | 569 | 433 | ≥ 200 |
-| Linearity (% FS) | 0.94 | 1.48 | 0.97 | 1.09 | 0.31 | ≤ 2 |
-| Gain, sense nodes to stage 2 (dB) | 22.4 | 22.5 | 20.6 | 24.5 | 21.4 | ≥ 20 |
+| Span, +200 fF less −200 fF (mV) | 456 | 432 | 361 | 564 | 429 | ≥ 200 |
+| Linearity (% FS) | 0.83 | 1.00 | 0.71 | 1.00 | 0.12 | ≤ 2 |
+| Gain, sense nodes to stage 2 (dB) | 22.4 | 22.4 | 20.5 | 24.3 | 21.5 | ≥ 20 |
 | Best FTRIM code | 7 | 5 | 3 | 13 | 9 | |
-| Centre frequency error, best code (%) | −0.02 | −0.98 | −0.76 | −0.75 | −1.30 | ±4 |
-| Loaded Q, QTRIM 4 | 3.18 | 3.32 | 3.16 | 3.28 | 3.01 | 2.5 to 6 |
-| Loaded Q, QTRIM 7 | 3.89 | 4.31 | 4.05 | 3.93 | 3.53 | ≥ 1.15 × QTRIM 4 (project) |
-| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.008 | 0.003 | ≤ 0.5 |
-| Noise at the sense nodes (nV/√Hz) | 42.9 | | 54.2 | | | ≤ 60 |
-| Supply power with the reference current (µW) | 73.5 | | | | | ≤ 90 |
-| Servo phase margin (°) | 132 | 111 | 127 | 135 | 112 | ≥ 45 |
-| Servo replica error (%) | −0.47 | 0.58 | 0.68 | 0.85 | −1.22 | ±2 (project) |
-| Start-up settling (µs) | 106.9 | 103.3 | 146.5 | 81.8 | 142.9 | ≤ 200 |
-| Stage-1 cross-coupled gate swing at +200 fF (mV) | 31.3 | 35.9 | 34.6 | 29.1 | 28.0 | ≤ 50 (project) |
-| Calibrated FTRIM code and side, ΔC = −200 fF | 7, SNSN | 5, SNSN | 3, SNSN | 13, SNSN | 9, SNSN | |
-| Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 0.997 | ≥ 0.95 (project) |
-| Calibrated code's sensitivity over the best code's, AC sweep | 0.977 | 0.916 | 0.923 | 0.964 | 0.939 | ≥ 0.95 (project, pending) |
-| Calibration time, RSTN to CALDONE (µs) | 1272 | 1264 | 1248 | 1264 | 1264 | ≤ 2000 (project) |
-| Output at CALDONE less 100 µs later (% FS) | 0.10 | 0.21 | 0.30 | 0.02 | 0.07 | ±1 (project) |
+| Centre frequency error, best code (%) | −0.42 | −0.97 | −0.68 | −0.55 | −2.06 | ±4 |
+| Loaded Q, QTRIM 4 | 3.15 | 3.29 | 3.13 | 3.25 | 3.00 | 2.5 to 6 |
+| Loaded Q, QTRIM 7 | 3.84 | 4.23 | 3.98 | 3.87 | 3.50 | ≥ 1.15 × QTRIM 4 (project) |
+| Ring-down ratio, QTRIM 7 | 0.001 | 0.000 | 0.000 | 0.009 | 0.003 | ≤ 0.5 |
+| Noise at the sense nodes (nV/√Hz) | 43.2 |  | 54.2 |  |  | ≤ 60 |
+| Supply power with the reference current (µW) | 74.4 |  |  |  |  | ≤ 90 |
+| Servo phase margin (°) | 74 | 72 | 76 | 72 | 75 | ≥ 45 |
+| Servo replica error (%) | 0.12 | 0.13 | 0.12 | 0.14 | 0.13 | ±2 (project) |
+| Start-up settling (µs) | 41.1 | 75.1 | 50.7 | 31.3 | 28.9 | ≤ 200 |
+| Stage-1 cross-coupled gate swing at +200 fF (mV) | 30.8 | 34.4 | 33.6 | 28.1 | 27.7 | ≤ 50 (project) |
+| Calibrated FTRIM code and side, ΔC = −200 fF | 7, SNSN | 5, SNSN | 3, SNSN | 13, SNSN | 8, SNSN | |
+| Calibrated code's output over the best nearby code's, read-out transient | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | ≥ 0.95 (project) |
+| Calibrated code's sensitivity over the best code's, AC sweep | 0.961 | 0.916 | 0.928 | 0.972 | 1.000 | ≥ 0.95 (project, pending) |
+| Calibration time, RSTN to CALDONE (µs) | 1272 | 1264 | 1248 | 1264 | 1256 | ≤ 2000 (project) |
+| Output at CALDONE less 100 µs later (% FS) | 0.17 | 0.34 | 0.42 | 0.02 | 0.06 | ±1 (project) |
 | Calibration block's read-out power (µW) | 0.026 | 0.020 | 0.021 | 0.036 | 0.075 | ≤ 1 (project) |
-| Demodulator noise over the amplifier's, each source where the switches put it | 0.58 | | 0.67 | | | ≤ 1 (project) |
-| VDD current in power-down, carrier running (nA) | 0.38 | 0.24 | 3.8 | 0.34 | 21.3 | ≤ 100 at tt (project) |
-| Wake-up, PD falling to bias and common mode within 10 mV (µs) | 56.6 | 61.8 | 62.3 | 60.7 | 51.4 | ≤ 200 (project) |
-| Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.20 | −0.33 | −0.02 | −0.08 | −0.07 | ±1 (project) |
+| Demodulator noise over the amplifier's, each source where the switches put it | 0.58 |  | 0.68 |  |  | ≤ 1 (project) |
+| VDD current in power-down, carrier running (nA) | 0.39 | 0.24 | 3.8 | 0.34 | 21.3 | ≤ 100 at tt (project) |
+| Wake-up, PD falling to bias and common mode within 10 mV (µs) | 31.8 | 44.8 | 37.7 | 27.4 | 31.1 | ≤ 200 (project) |
+| Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.06 | −0.29 | −0.12 | −0.03 | −0.05 | ±1 (project) |
+| Chain phase at the carrier, read-out transient less AC, +100 fF (°) | 4.2 | 5.8 | 5.2 | 3.9 | 4.0 | |
 
-The power figure counts the 1.8 µW of the supply that feeds IREF, and 71.7 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
+The power figure counts the 1.8 µW of the supply that feeds IREF, and 72.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
 
-`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold, ss_hot and, on the core with its park switches, ff_hot. The two analyses disagree in phase at the demodulator because the stage-1 feedback NMOS, at 0.10 V of overdrive at ss_cold, pass a current that grows faster than their drain-source voltage, so their conductance at the carrier rises with the output's swing, which the sweep linearises away. The transient is taken as the reference (`doc/failures.rst`), and the read-out bench records both phases at every corner. The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
+`make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. In CI at ff_hot the calibration keeps code 8, one above the tune bench's best-f0 code 9, and both analyses agree that code 8 gives the larger output there. The two analyses disagree in phase at the demodulator because the stage-1 feedback NMOS, at 0.10 V of overdrive at ss_cold, pass a current that grows faster than their drain-source voltage, so their conductance at the carrier rises with the output's swing, which the sweep linearises away. The transient is taken as the reference (`doc/failures.rst`), and the read-out bench records both phases at every corner. The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 
 The first drawn core lost 3.2 dB of gain and 0.4 of Q at tt against the schematic, through the coupling from each stage's output to its gate and the fringe between the MIM plates (`doc/failures.rst`). The schematic is therefore re-centred on the extraction: the gate, output and Cd MIMs are drawn under their targets by what the layout adds on those nodes, the two Cf are reduced by their coupling, and the QTRIM segments are 1.5 times wider. Linearity is the row that paid for it, with 1.55 % FS at ss_cold against the plan's 1 % budget.
 
@@ -115,14 +116,14 @@ Ten fixed-seed mismatch samples of the tune bench keep the centre frequency with
 
 | Stretch row | CI's draw, tt | CI's draw, ss_cold | Second draw, tt | Second draw, ss_cold | Limit |
 |---|---|---|---|---|---|
-| Offset, 3σ of 20 samples (mV) | 2.64 | 6.04 | 2.22 | 4.58 | ≤ 5 |
-| CMRR, worst of 20 samples (dB) | 41.8 | 35.7 | 43.6 | 41.9 | ≥ 35 |
+| Offset, 3σ of 20 samples (mV) | 2.21 | 6.04 | 2.22 | 4.58 | ≤ 5 |
+| CMRR, worst of 20 samples (dB) | 40.5 | 35.7 | 43.6 | 41.9 | ≥ 35 |
 
-The tt column of CI's draw is from a run of the offset and CMRR benches on this circuit before CI. The offset at ss_cold follows from the carrier's common-mode residue: at the slow corners the baseline MIM is 11.5 % larger than the sensor's rest value. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
+The tt column of CI's draw is from CI at bc18837. The ss_cold column and the second draw were recorded with the first cut of the tail taps (4 MΩ a side, no park switch on the tail's gate), whose common-mode loop gain at the carrier is about 10 % higher. The offset at ss_cold follows from the carrier's common-mode residue: at the slow corners the baseline MIM is 11.5 % larger than the sensor's rest value. Every unmet row and every part not built yet is listed with its reason in `signoff/pending`.
 
 ### Model
 
-A Python model of the chain (`talc/model.py`) carries the Rm-C reference's biquad for each stage, loaded by the next block's input admittance, with the sense node as its source. Its parameters come from port runs at the extracted core's named nets in the `model` bench at each corner, which also simulates the transistors' gain in the same run (`doc/model.rst`). The row `model_gain` holds the model's gain at its own f0 within 1 dB of the transistors': it reads +0.10 to +0.13 dB over the five corners (`make records`, 2026-12-24), with the same best code at every corner and f0 within 0.1 kHz. The model carries the records that are too long for CI (`make records`): the transfer curve, the best code and the drift of f0 and gain over temperature, and resolution against the demodulator's bandwidth, all in `runs/`. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is generated from the model, the records and the sign-off run's figures, and marks each figure's source.
+A Python model of the chain (`talc/model.py`) carries the Rm-C reference's biquad for each stage, loaded by the next block's input admittance, with the sense node as its source. Its parameters come from port runs at the extracted core's named nets in the `model` bench at each corner, which also simulates the transistors' gain in the same run (`doc/model.rst`). The row `model_gain` holds the model's gain at its own f0 within 1 dB of the transistors': it read +0.10 to +0.13 dB over the five corners (`make records`, 2026-12-24, before stage 1's tail taps), and −0.22 to −0.30 dB in CI at bc18837, with the same best code at every corner and f0 within 0.1 kHz. The model carries the records that are too long for CI (`make records`): the transfer curve, the best code and the drift of f0 and gain over temperature, and resolution against the demodulator's bandwidth, all in `runs/`. The datasheet, [`doc/datasheet.md`](doc/datasheet.md), is generated from the model, the records and the sign-off run's figures, and marks each figure's source.
 
 ## Layout
 
@@ -152,7 +153,7 @@ The totals include the fringe between each MIM's plates, about 4.5 % of a single
 
 Four planted faults are checked by every sign-off run. The two capacitors of every feedback segment's gate divider exchanged (`tests/faults/swapped_bootstrap.patch`) must make the linearity row fail; the core is redrawn from the patched netlists first. The straps of FTRIM3 and FTRIM2 crossed on the stage-2 gate trim in the layout script (`tests/faults/crossed_trim_bits.patch`) must make LVS fail in `signoff/core.toml`. The bias's reference diode drawn two tail units wide (`tests/faults/wide_reference_diode.patch`) halves every bias current and must make the gain row fail; it moves the model's figures with it, and in a model run under this fault (2026-12-23) the gain fell to 11.1 to 13.9 dB, stage 1's gm from 529 to 278 µS at tt, and the model still followed the transistors within 0.07 dB. The logic's SIDE line tied low (`tests/faults/side_read_snsp.patch`), so that the SNSN pass is read in the SNSP pass's direction, must make the `calctl` testbench report failures; it keeps a code of negative in-phase sensitivity at −200 and −100 fF at every corner.
 
-`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, 2026-12-24, this release). Every locked row holds there. The lowest figures are 20.2 dB of gain, a Q of 2.88 and 54.1 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −2.5 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −2.9 to +3.2 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The servo's replica error is 0.09 to 0.18 % at the crossings, and VCN keeps 145 mV of headroom and 61 dB of loop gain at ff 105 °C and 1.62 V. The project row on the Q code is missed at ss −40 °C with low passives (1.145 against 1.15) and stands in `signoff/pending`.
+`make crossings` runs the shortest bench of each block (tune, servo, demod) at ss −40 °C, ss −40 °C with low passives, ff 105 °C with high passives and ff 105 °C at 1.62 V, and records the result in `runs/crossings.txt` (extracted core, 2026-12-24, this release). Every row holds there. The lowest figures are 20.3 dB of gain, a Q of 2.91 and 54.0 nV/√Hz of noise (all at ff 105 °C and 1.62 V), and −2.4 % of centre-frequency error (ff 105 °C with high passives). Ten mismatch samples at each crossing stay within −3.2 to +3.2 %; at ff 105 °C with high passives they land on codes 1 and 2, the lowest of the trim. The servo's replica error is 0.09 to 0.18 % at the crossings, and VCN keeps 145 mV of headroom and 61 dB of loop gain at ff 105 °C and 1.62 V. The Q code's ratio is 1.150 at ss −40 °C with low passives, exactly at its project limit, down from 1.169 before the park switches and the stage-1 tail taps.
 
 On the schematic the trim spans 1.96 to 1.98 times in frequency with steps of 6.6 to 6.9 %. On the extracted core the five corners land on codes 3 (ss_hot) to 13 (ff_cold), because the drawn MIMs of the gate and output nodes leave room for the capacitance that the layout adds. The span was not measured again on the extracted core.
 

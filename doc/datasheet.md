@@ -55,34 +55,34 @@ simulates.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= 200 mV | 460.8 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| function | >= 200 mV | 460.8 | 449.1 | 367.9 | 568.6 | 432.8 | extracted core, schematic bias, demodulator and calibration block |
-| linearity | <= 2 % FS | 0.938 | 1.481 | 0.9661 | 1.088 | 0.3127 | extracted core, schematic bias, demodulator and calibration block |
-| gain | >= 20 dB | 22.42 | 22.45 | 20.62 | 24.47 | 21.44 | extracted core, schematic bias, demodulator and calibration block |
-| f0_error | -4 to 4 % | -0.02275 | -0.9753 | -0.7642 | -0.7545 | -1.297 | extracted core, schematic bias, demodulator and calibration block |
-| q_loaded | 2.5 to 6 | 3.176 | 3.325 | 3.163 | 3.284 | 3.014 | extracted core, schematic bias, demodulator and calibration block |
-| no_oscillation | <= 0.5 | 0.0007985 | 0.0002158 | 0.0002066 | 0.00795 | 0.002506 | extracted core, schematic bias, demodulator and calibration block |
-| noise | <= 60 nV/rtHz | 42.88 |  | 54.25 |  |  | extracted core, schematic bias, demodulator and calibration block |
-| power | <= 90 uW | 73.46 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| servo_phase_margin | >= 45 deg | 131.7 | 111.1 | 127.2 | 135 | 111.8 | extracted core, schematic bias, demodulator and calibration block |
-| startup | <= 200 us | 106.9 | 103.3 | 146.5 | 81.76 | 142.9 | extracted core, schematic bias, demodulator and calibration block |
-| model_gain | -1 to 1 dB | 0.121 | 0.1141 | 0.1223 | 0.1307 | 0.1412 | model against the extracted core |
-| offset (stretch) | -5 to 5 mV (3sigma) | -0.9534 to 2.501 (mean ± 3sigma, 20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| cmrr (stretch) | >= 35 dB | 36.89 to 60.17 (20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| startup_state | <= 10 mV | 0.009707 | 0.01099 | 0.135 | 0.002097 | 0.3322 | extracted core, schematic bias, demodulator and calibration block |
-| startup_live | >= 40 mV | 56.92 | 60.66 | 64.75 | 50.2 | 52.83 | extracted core, schematic bias, demodulator and calibration block |
-| cross_swing | <= 50 mV | 31.32 | 35.94 | 34.64 | 29.06 | 28.01 | extracted core, schematic bias, demodulator and calibration block |
-| q_code | >= 1.15 | 1.226 | 1.295 | 1.28 | 1.198 | 1.172 | extracted core, schematic bias, demodulator and calibration block |
-| f0_mismatch | -4 to 4 % | -1.894 to 0.109 (10 samples) |  | -1.781 to 2.082 (10 samples) |  |  | extracted core, schematic bias, demodulator and calibration block |
-| replica_error | -2 to 2 % | -0.4721 | 0.5766 | 0.6784 | 0.8518 | -1.217 | extracted core, schematic bias, demodulator and calibration block |
+| function_tt | >= 200 mV | 456.4 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| function | >= 200 mV | 456.4 | 431.9 | 360.9 | 564 | 428.9 | extracted core, schematic bias, demodulator and calibration block |
+| linearity | <= 2 % FS | 0.8263 | 1.001 | 0.7137 | 0.9966 | 0.1184 | extracted core, schematic bias, demodulator and calibration block |
+| gain | >= 20 dB | 22.41 | 22.36 | 20.5 | 24.33 | 21.49 | extracted core, schematic bias, demodulator and calibration block |
+| f0_error | -4 to 4 % | -0.4172 | -0.967 | -0.6829 | -0.5499 | -2.062 | extracted core, schematic bias, demodulator and calibration block |
+| q_loaded | 2.5 to 6 | 3.152 | 3.291 | 3.13 | 3.251 | 2.997 | extracted core, schematic bias, demodulator and calibration block |
+| no_oscillation | <= 0.5 | 0.0008158 | 0.0002839 | 0.0002362 | 0.009121 | 0.003115 | extracted core, schematic bias, demodulator and calibration block |
+| noise | <= 60 nV/rtHz | 43.2 |  | 54.24 |  |  | extracted core, schematic bias, demodulator and calibration block |
+| power | <= 90 uW | 74.4 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| servo_phase_margin | >= 45 deg | 73.81 | 71.55 | 76.04 | 72.16 | 75 | extracted core, schematic bias, demodulator and calibration block |
+| startup | <= 200 us | 41.1 | 75.12 | 50.7 | 31.29 | 28.9 | extracted core, schematic bias, demodulator and calibration block |
+| model_gain | -1 to 1 dB | -0.2967 | -0.2188 | -0.2717 | -0.2963 | -0.2306 | model against the extracted core |
+| offset (stretch) | -5 to 5 mV (3sigma) | -0.1005 to 2.205 (mean ± 3sigma, 20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| cmrr (stretch) | >= 35 dB | 40.48 to 64.93 (20 samples) |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| startup_state | <= 10 mV | 0.005349 | 0.01016 | 0.02975 | 0.003706 | 0.3401 | extracted core, schematic bias, demodulator and calibration block |
+| startup_live | >= 40 mV | 56.92 | 60.66 | 64.75 | 50.19 | 52.83 | extracted core, schematic bias, demodulator and calibration block |
+| cross_swing | <= 50 mV | 30.81 | 34.44 | 33.56 | 28.14 | 27.73 | extracted core, schematic bias, demodulator and calibration block |
+| q_code | >= 1.15 | 1.219 | 1.285 | 1.27 | 1.189 | 1.167 | extracted core, schematic bias, demodulator and calibration block |
+| f0_mismatch | -4 to 4 % | -2.22 to 1.523 (10 samples) |  | -2.029 to 2.433 (10 samples) |  |  | extracted core, schematic bias, demodulator and calibration block |
+| replica_error | -2 to 2 % | 0.1212 | 0.1316 | 0.1165 | 0.142 | 0.1259 | extracted core, schematic bias, demodulator and calibration block |
 | demod_gain | >= 0.9 | 0.9497 | 0.9497 | 0.951 | 0.9471 | 0.9493 | schematic (demodulator alone) |
 | cal_idle_power | <= 1 uW | 0.02633 | 0.01972 | 0.02139 | 0.03599 | 0.07471 | schematic (calibration block alone) |
 | cal_decisions | >= 8 | 8 | 8 | 8 | 8 | 8 | schematic (calibration block alone) |
 | cal_droop | -1 to 1 mV | -0.1751 | -0.159 | -0.617 | -0.193 | -0.7715 | schematic (calibration block alone) |
-| cal_gain_ratio | >= 0.95 | 0.9775 | 0.9157 | 0.9232 | 0.9641 | 0.939 | extracted core, schematic bias, demodulator and calibration block |
-| cal_readout_ratio | >= 0.95 | 1 | 1 | 1 | 1 | 0.9966 | extracted core, schematic bias, demodulator and calibration block |
-| cal_time | <= 2000 us | 1272 | 1264 | 1248 | 1264 | 1264 | extracted core, schematic bias, demodulator and calibration block |
-| cal_done_error | -1 to 1 % FS | 0.09667 | 0.2062 | 0.2979 | 0.01507 | 0.06619 | extracted core, schematic bias, demodulator and calibration block |
+| cal_gain_ratio | >= 0.95 | 0.9606 | 0.9163 | 0.9277 | 0.9718 | 1 | extracted core, schematic bias, demodulator and calibration block |
+| cal_readout_ratio | >= 0.95 | 1 | 1 | 1 | 1 | 1 | extracted core, schematic bias, demodulator and calibration block |
+| cal_time | <= 2000 us | 1272 | 1264 | 1248 | 1264 | 1256 | extracted core, schematic bias, demodulator and calibration block |
+| cal_done_error | -1 to 1 % FS | 0.1727 | 0.343 | 0.4198 | 0.01574 | 0.05803 | extracted core, schematic bias, demodulator and calibration block |
 | calctl_failures | <= 0 | 0 |  |  |  |  | RTL in Icarus, model's tables |
 | reset_unknown | <= 0 | 0 |  |  |  |  | RTL in Icarus |
 | calctl_drc | <= 0 | 0 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
@@ -91,12 +91,12 @@ simulates.
 | calctl_setup_fast | >= 0 ns | 29.1 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
 | calctl_hold_fast | >= 0 ns | 0.1546 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
 | calctl_unrouted | <= 0 | 0 |  |  |  |  | routed logic (OpenROAD, sky130hd) |
-| demod_noise | <= 1 | 0.5821 |  | 0.6693 |  |  | extracted core, schematic bias, demodulator and calibration block |
-| pd_current | <= 100 nA | 0.3838 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
-| pd_current_corners (stretch) | <= 100 nA | 0.3838 | 0.2389 | 3.778 | 0.3385 | 21.29 | extracted core, schematic bias, demodulator and calibration block |
-| wake | <= 200 us | 56.59 | 61.79 | 62.31 | 60.73 | 51.43 | extracted core, schematic bias, demodulator and calibration block |
-| wake_readout | -1 to 1 % FS | -0.2019 | -0.3304 | -0.01704 | -0.08142 | -0.07389 | extracted core, schematic bias, demodulator and calibration block |
-| core_gain | >= 20 dB | 22.42 |  | 20.62 | 24.47 |  | extracted core, schematic bias and demodulator (core.toml) |
+| demod_noise | <= 1 | 0.5844 |  | 0.6767 |  |  | extracted core, schematic bias, demodulator and calibration block |
+| pd_current | <= 100 nA | 0.3855 |  |  |  |  | extracted core, schematic bias, demodulator and calibration block |
+| pd_current_corners (stretch) | <= 100 nA | 0.3855 | 0.2398 | 3.811 | 0.3402 | 21.35 | extracted core, schematic bias, demodulator and calibration block |
+| wake | <= 200 us | 31.75 | 44.79 | 37.69 | 27.43 | 31.13 | extracted core, schematic bias, demodulator and calibration block |
+| wake_readout | -1 to 1 % FS | -0.05774 | -0.2949 | -0.1163 | -0.02892 | -0.05203 | extracted core, schematic bias, demodulator and calibration block |
+| core_gain | >= 20 dB | 22.41 |  | 20.5 | 24.33 |  | extracted core, schematic bias and demodulator (core.toml) |
 
 ## Model against transistors
 
@@ -126,13 +126,13 @@ Stage values at tt, half circuit, best trim code:
 
 | Corner | Span (mV), model / transistors | Linearity (% FS), model / transistors |
 |---|---|---|
-| tt | 468 / 460.8 | 0.003 / 0.938 |
-| ss_cold | 424 / 449.1 | 0.004 / 1.481 |
-| ss_hot | 354 / 367.9 | 0.004 / 0.9661 |
-| ff_cold | 590 / 568.6 | 0.003 / 1.088 |
-| ff_hot | 421 / 432.8 | 0.004 / 0.3127 |
+| tt | 468 / 456.4 | 0.003 / 0.8263 |
+| ss_cold | 424 / 431.9 | 0.004 / 1.001 |
+| ss_hot | 354 / 360.9 | 0.004 / 0.7137 |
+| ff_cold | 590 / 564 | 0.003 / 0.9966 |
+| ff_hot | 421 / 428.9 | 0.004 / 0.1184 |
 
-The model is small-signal, so its only bow comes from each sensor moving its own sense node. The transistors' read-out also carries the stages' large-signal behaviour and the carrier's harmonics, which the model leaves out, and its span lies -4 to +6 % from the model's.
+The model is small-signal, so its only bow comes from each sensor moving its own sense node. The transistors' read-out also carries the stages' large-signal behaviour and the carrier's harmonics, which the model leaves out, and its span lies -4 to +2 % from the model's.
 
 ![Transfer](transfer.png)
 
