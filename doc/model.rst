@@ -129,8 +129,8 @@ The model still leaves out:
   transistors' read-out gives 0.3 to 1.55 % FS. The model takes each stage's feedback conductance
   at the operating point, as the AC sweep does. At full carrier the stage-1 feedback NMOS conduct a
   few percent more on a side that swings far, and the transistors' read-out transient then leads
-  the AC sweep by about 4° at tt and 6° at ss_cold at the stage-2 output (``readout.phase_gap_deg``,
-  ``doc/failures.rst``). The model follows the sweep, not the transient.
+  the AC sweep by 4.2° at tt and 5.8° at ss_cold at the stage-2 output (``readout.phase_gap_deg``,
+  CI at bc18837, extracted core; ``doc/failures.rst``). The model follows the sweep, not the transient.
 - The carrier's harmonics, in the demodulated output and in the noise folded to baseband.
 - Offset from device mismatch and from the demodulator's switches. The model gives 1.48 mV (3σ) at
   tt (``make records``, 2026-12-23) from the baseline MIMs alone, against 3.15 mV from the transistors' 20 samples.
