@@ -397,7 +397,8 @@ Review of the calibration and power-down as built
 
 Measured on the landed circuit: CI on a clean clone, a calibration transient read as a waveform,
 the logic alone in Icarus under mode changes, and the calibrate bench on a loaded machine. A
-reading of the plan for the repairs added J3 to J5. J1 and J2 apply once the bias is drawn.
+reading of the plan for the repairs added J3 to J5, and a reading of the documents J6. J1 and J2
+apply once the bias is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -489,3 +490,9 @@ reading of the plan for the repairs added J3 to J5. J1 and J2 apply once the bia
      - The bench's clock is the carrier gated by PD, stopping low as the demodulator's does.
        ``user_code`` and ``abort`` expect a calibration when CALEN rises.
      - ``calctl`` (26 cases); the logic of the previous release fails nine checks there
+   * - J6
+     - No document said when to calibrate again, nor that every figure holds at exactly 1 µA of IREF.
+     - low
+     - README and datasheet: calibrate again after the temperature or supply moves; the gain falls
+       with IREF.
+     - ``runs/calibration.txt`` at tt_105 and ss_hot

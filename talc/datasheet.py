@@ -35,7 +35,7 @@ PORTS = [
     ("QTRIM2 to QTRIM0", "input", "Q code, static, 4 nominal and 7 highest"),
     ("OUTP, OUTN", "output", "demodulated output, differential, DC proportional to the capacitance step"),
     ("RSTN", "input", "logic reset, active low; a calibration starts when it rises with CALEN high"),
-    ("CALEN", "input", "high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once"),
+    ("CALEN", "input", "high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once; calibrate again after the temperature or the supply has moved"),
     ("CALDONE", "output", "high only while a finished calibration's code is on the core and the read-out has settled at it"),
     ("PD", "input", "power-down, active high, at any time; a calibration under way starts again after wake-up, a found code is kept"),
 ]
@@ -45,7 +45,7 @@ CONDITIONS = [
     ("Temperature", "-40 to 105 C"),
     ("Carrier", "1.8 V square wave, 500 kHz, 1 kOhm source, 20 ns edges"),
     ("Sensor", "2 pF per side, moving by up to +-200 fF in antiphase, with 5 pF parasitic per side"),
-    ("Reference current", "1 uA"),
+    ("Reference current", None),
     ("Load", "2 pF on each output"),
     ("Corners", "tt 1.8 V 27 C; ss 1.62 V -40 and 105 C with high R and C; ff 1.98 V -40 and 105 C with low R and C"),
 ]
@@ -197,6 +197,47 @@ def calibration_table(record):
                      f"| {found['cal_done_error_pct']:.2f} | {found['span_cal_mv']:.0f}, "
                      f"{found['span_code7_mv']:.0f}, {found['span_best_mv']:.0f} |")
     return "\n".join(lines)
+
+
+def recalibration_text(record):
+    """When a found code must be found again, with its figures from make calibration's record at -200 fF
+    at tt (-40, 27 and 105 C) and at ss_hot."""
+    corners = ("tt_m40", "tt", "tt_105", "ss_hot")
+    missing = [corner for corner in corners if (-200, corner) not in record]
+    if missing:
+        raise DatasheetError(f"{CALIBRATION} has no cal_m200 line at {', '.join(missing)}")
+    cold, room, hot, slow = (record[(-200, corner)] for corner in corners)
+    found_at_room = ", found at 27 C," if round(room["cal_code"]) == 7 else ""
+    text = (f"A found code holds only near the temperature and supply at which it was found: at tt the best-f0 "
+            f"code moves from {cold['best_code']:.0f} at -40 C to {hot['best_code']:.0f} at 105 C, and code "
+            f"7{found_at_room} reads a span of {hot['span_code7_mv']:.0f} mV at 105 C against "
+            f"{hot['span_cal_mv']:.0f} mV at the code found there")
+    if slow["span_code7_mv"] < 0:
+        text += (f"; a code {abs(7 - round(slow['cal_code']))} steps off can read with the wrong sign (code 7 at "
+                 f"ss_hot, {slow['span_code7_mv']:.0f} mV)")
+    return text + (". The system must therefore start a calibration again, with a new rise of CALEN, after the "
+                   "temperature or the supply has moved.")
+
+
+def reference_condition(gain, minimum):
+    """The reference current's operating condition, with the gain row's worst corner (corner -> list of
+    (figure, where)) and its margin over the row's minimum."""
+    figures = [(value, corner) for corner, entries in gain.items() for value, _ in entries]
+    if not figures:
+        raise DatasheetError("the gain row has no figure")
+    worst, corner = min(figures)
+    return (f"1 uA, exactly, in every figure below; the gain falls with a lower current, and the gain row has "
+            f"{worst - minimum:.1f} dB of margin at {corner} ({worst:.1f} dB), so the reference must be "
+            "accurate; no run sweeps IREF")
+
+
+def conditions(found):
+    """The operating conditions, with the reference current's row from the talc run's gain row."""
+    limits = [row["min"] for row in rows() if row["name"] == "gain" and "min" in row]
+    if len(limits) != 1 or "gain" not in found:
+        raise DatasheetError("the gain row or its minimum is missing")
+    reference = reference_condition(found["gain"], limits[0])
+    return [(name, reference if text is None else text) for name, text in CONDITIONS]
 
 
 def agreement_table(tables):
@@ -381,7 +422,7 @@ QTRIM sets its Q.
 
 | Condition | Value |
 |---|---|
-""" + "\n".join(f"| {name} | {text} |" for name, text in CONDITIONS) + f"""
+""" + "\n".join(f"| {name} | {text} |" for name, text in conditions(found["talc"])) + f"""
 
 ## Specification rows
 
@@ -435,7 +476,7 @@ test capacitor driven on SNSP and then on SNSN, keeps the code and side of the l
 output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
 settled at it. CALEN falling abandons a scan and puts FTRIM3 to FTRIM0 on the core at once. A
 power-down during a scan starts the calibration again after wake-up, and one after CALDONE keeps the
-code, with CALDONE low from PD rising until 100 carrier periods after PD falls. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+code, with CALDONE low from PD rising until 100 carrier periods after PD falls. {recalibration_text(record)} The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
 ΔC = -200 fF. The record below is `{CALIBRATION}`, written by `make calibration` on
 {recorded.group(1)} (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
 code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a

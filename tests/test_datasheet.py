@@ -76,3 +76,52 @@ def test_calibration_table_names_the_side():
 def test_a_garbled_calibration_record_fails(text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.calibration_record(text)
+
+
+def temperature_record(ss_hot_span):
+    line = ("cal_m200 {corner}: cal_code={code}, cal_side=1, best_code={best}, cal_gain_ratio=1, cal_readout_ratio=1, "
+            "cal_f0_error_pct=0, cal_time_us=1270, cal_done_error_pct=0, span_estimate_mv=400, span_cal_mv={cal}, "
+            "span_code7_mv={code7}, span_best_mv={cal}")
+    lines = [line.format(corner="tt_m40", code=8, best=9, cal=546, code7=482),
+             line.format(corner="tt", code=7, best=7, cal=477, code7=477),
+             line.format(corner="tt_105", code=5, best=5, cal=424, code7=281),
+             line.format(corner="ss_hot", code=3, best=3, cal=379, code7=ss_hot_span)]
+    return datasheet.calibration_record("\n".join(lines))
+
+
+def test_recalibration_text_takes_its_figures_from_the_record():
+    text = datasheet.recalibration_text(temperature_record(-48.6))
+    assert "best-f0 code moves from 9 at -40 C to 5 at 105 C" in text
+    assert "code 7, found at 27 C, reads a span of 281 mV at 105 C against 424 mV" in text
+    assert "a code 4 steps off can read with the wrong sign (code 7 at ss_hot, -49 mV)" in text
+    assert text.endswith("after the temperature or the supply has moved.")
+
+
+def test_recalibration_text_claims_no_wrong_sign_for_a_positive_span():
+    assert "wrong sign" not in datasheet.recalibration_text(temperature_record(120))
+
+
+def test_recalibration_text_without_a_temperature_fails():
+    record = temperature_record(-48.6)
+    del record[(-200, "tt_105")]
+    with pytest.raises(datasheet.DatasheetError, match="tt_105"):
+        datasheet.recalibration_text(record)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_condition_names_the_worst_gain_in_either_order(order):
+    gain = [("tt", [(22.41, "tt")]), ("ss_hot", [(20.5, "ss_hot")]), ("ff_hot", [(21.49, "ff_hot")])][::order]
+    text = datasheet.reference_condition(dict(gain), 20)
+    assert "0.5 dB of margin at ss_hot (20.5 dB)" in text
+
+
+def test_reference_condition_without_a_gain_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.reference_condition({"tt": []}, 20)
+
+
+def test_conditions_take_the_gain_row_minimum_from_the_limits():
+    found = dict(datasheet.conditions({"gain": {"ss_hot": [(21.2, "ss_hot")]}}))
+    assert "1.2 dB of margin at ss_hot (21.2 dB)" in found["Reference current"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.conditions({})

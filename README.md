@@ -29,6 +29,8 @@ The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_hig
 
 In calibration mode TALC finds its own FTRIM code. A 100 fF MIM hangs on each sense node, its bottom plate at VSS in read-out, so both nodes carry the same capacitance. The logic scans the 16 codes with the SNSP MIM driven in phase with the carrier, then again with the SNSN MIM driven, and keeps the code and side of the largest demodulated output, read in the test's own direction (OUTP − OUTN in the SNSP pass, OUTN − OUTP in the SNSN pass). The sensor's own ΔC adds to the test on one side, so that pass wins, and a code whose output lags the carrier by more than 90° is never taken for a large one. The search maximises the read-out's own figure, the output in phase with the carrier, so a code is never judged by its centre frequency alone.
 
+A found code holds only near the temperature and supply at which it was found: at tt the best-f0 code moves from 9 at −40 °C to 5 at 105 °C, and code 7, found at 27 °C, reads a span of 281 mV at 105 °C against 424 mV at the code found there; a code four steps off can read with the wrong sign (code 7 at ss_hot, −49 mV; `runs/calibration.txt`). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved.
+
 During the scan FAST opens the demodulator's 7 pF MIMs (τ of 3.4 µs at tt instead of 13.5 µs) and connects a second pole of 4.5 MΩ and 0.5 pF on each output ahead of the comparator, which takes the carrier's 1 MHz ripple from 3.3 % of the output to below 0.2 %. The comparison is made with an OTA (PMOS pair, 1 µA from VBQ) and a StrongARM latch:
 
 - While SAMPLE is high the OTA is a unity-gain follower onto a 4 pF hold MIM, so the hold takes the reading plus the OTA's offset. The MIM's bottom plate follows the reading's reference side through a PMOS follower, so sampling does not kick the second pole.
@@ -54,7 +56,7 @@ CLK stops low in power-down, so PD sets a flag in the logic without it and drops
 | FTRIM3..0 | centre-frequency trim, binary, 1 = VDD, used while CALEN is low; a higher code lowers f0, by at most 6.9 % a step |
 | QTRIM2..0 | Q code, binary, 100 nominal; each step up lowers f0 by about 1 to 1.5 %, so FTRIM must be found again after QTRIM changes |
 | RSTN | logic reset, active low; a calibration starts when it rises with CALEN high |
-| CALEN | 1: the core runs on the calibration's code, and a calibration starts whenever CALEN rises; 0: the core runs on FTRIM3..0 at once, and a scan under way is abandoned |
+| CALEN | 1: the core runs on the calibration's code, and a calibration starts whenever CALEN rises; 0: the core runs on FTRIM3..0 at once, and a scan under way is abandoned; calibrate again after the temperature or the supply has moved |
 | CALDONE | high only while the code of a finished scan is on the core and the read-out has settled at it |
 | PD | power-down, active high, at any time; a scan under way starts again after wake-up, and a found code is kept, with CALDONE low from PD rising until 100 periods after PD falls |
 
@@ -106,7 +108,7 @@ All figures are from the extracted core: talc_core as drawn by `layout/talc_core
 | Read-out 150 µs after PD falls, against a plain read-out (% FS) | −0.06 | −0.29 | −0.12 | −0.03 | −0.05 | ±1 (project) |
 | Chain phase at the carrier, read-out transient less AC, +100 fF (°) | 4.2 | 5.8 | 5.2 | 3.9 | 4.0 | |
 
-The power figure counts the 1.8 µW of the supply that feeds IREF, and 72.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis.
+The power figure counts the 1.8 µW of the supply that feeds IREF, and 72.6 µW from VDD. The noise figure is from `.noise` on the whole circuit with the carrier held, because ngspice has no periodic noise analysis. Every figure is taken with IREF at exactly 1 µA from an ideal source. The gain falls with a lower reference current, and the gain row has 0.5 dB of margin at ss_hot (20.5 dB), so the reference must be accurate; no run sweeps IREF.
 
 `make calibration` records the calibration at −200, −100, 0 and +200 fF at the five corners and at −200 fF at tt from −40 to 105 °C (`runs/calibration.txt`, 2026-12-24, made at commit 34b1227, before the power-down switches and the core's park switches were added; the park switches lower the span at tt from 479 to 461 mV in CI). The same file holds one later run at tt on the circuit with the park switches, with PD pulsed 600 µs into the scan: the calibration starts again after wake-up, keeps code 7 on the SNSN pass, and raises CALDONE 1272 µs after PD falls. Every calibration picks the SNSN pass at −200 and −100 fF and the SNSP pass at 0 and +200 fF, and the same code at each step. Over temperature at tt it keeps codes 8, 8, 6 and 5 at −40, −15, 75 and 105 °C, where a part left at code 7 reads spans of 482, 499, 392 and 281 mV against 546, 521, 441 and 424 mV at the calibrated code. At ss_hot code 7 reads −49 mV, with the wrong sign. At the five corners the calibration keeps the tune bench's best-f0 code, and at −40 °C code 8, one below it, with 546 against 543 mV of span. A read-out transient at the codes around the calibrated one (`cal_readout_ratio`) confirms that this code gives the largest output, although the AC sweep's in-phase estimate ranks the code below it higher at ss_cold and ss_hot. In CI at ff_hot the calibration keeps code 8, one above the tune bench's best-f0 code 9, and both analyses agree that code 8 gives the larger output there. The two analyses disagree in phase at the demodulator because the stage-1 feedback NMOS, at 0.10 V of overdrive at ss_cold, pass a current that grows faster than their drain-source voltage, so their conductance at the carrier rises with the output's swing, which the sweep linearises away. The transient is taken as the reference (`doc/failures.rst`), and the read-out bench records both phases at every corner. The calibrate bench takes 14 to 16 minutes of CPU at each corner, most of it in the 1.5 ms co-simulated transient.
 

@@ -27,7 +27,7 @@ QTRIM sets its Q.
 | QTRIM2 to QTRIM0 | input | Q code, static, 4 nominal and 7 highest |
 | OUTP, OUTN | output | demodulated output, differential, DC proportional to the capacitance step |
 | RSTN | input | logic reset, active low; a calibration starts when it rises with CALEN high |
-| CALEN | input | high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once |
+| CALEN | input | high runs the core on the calibration's code and starts a calibration on every rise, low runs it on FTRIM3 to FTRIM0 at once; calibrate again after the temperature or the supply has moved |
 | CALDONE | output | high only while a finished calibration's code is on the core and the read-out has settled at it |
 | PD | input | power-down, active high, at any time; a calibration under way starts again after wake-up, a found code is kept |
 
@@ -39,7 +39,7 @@ QTRIM sets its Q.
 | Temperature | -40 to 105 C |
 | Carrier | 1.8 V square wave, 500 kHz, 1 kOhm source, 20 ns edges |
 | Sensor | 2 pF per side, moving by up to +-200 fF in antiphase, with 5 pF parasitic per side |
-| Reference current | 1 uA |
+| Reference current | 1 uA, exactly, in every figure below; the gain falls with a lower current, and the gain row has 0.5 dB of margin at ss_hot (20.5 dB), so the reference must be accurate; no run sweeps IREF |
 | Load | 2 pF on each output |
 | Corners | tt 1.8 V 27 C; ss 1.62 V -40 and 105 C with high R and C; ff 1.98 V -40 and 105 C with low R and C |
 
@@ -175,7 +175,7 @@ test capacitor driven on SNSP and then on SNSN, keeps the code and side of the l
 output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
 settled at it. CALEN falling abandons a scan and puts FTRIM3 to FTRIM0 on the core at once. A
 power-down during a scan starts the calibration again after wake-up, and one after CALDONE keeps the
-code, with CALDONE low from PD rising until 100 carrier periods after PD falls. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+code, with CALDONE low from PD rising until 100 carrier periods after PD falls. A found code holds only near the temperature and supply at which it was found: at tt the best-f0 code moves from 9 at -40 C to 5 at 105 C, and code 7, found at 27 C, reads a span of 281 mV at 105 C against 424 mV at the code found there; a code 4 steps off can read with the wrong sign (code 7 at ss_hot, -49 mV). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
 ΔC = -200 fF. The record below is `runs/calibration.txt`, written by `make calibration` on
 2026-12-24 (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
 code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a
