@@ -491,8 +491,7 @@ apply once the bias is drawn.
        ``user_code`` and ``abort`` expect a calibration when CALEN rises.
      - ``calctl`` (26 cases); the logic of the previous release fails nine checks there
    * - J6
-     - No document said when to calibrate again, nor that every figure holds at exactly 1 µA of IREF.
+     - No document said when to calibrate again, or that figures assume exactly 1 µA of IREF.
      - low
-     - README and datasheet: calibrate again after the temperature or supply moves; the gain falls
-       with IREF.
-     - ``runs/calibration.txt`` at tt_105 and ss_hot
+     - README and datasheet say both; the gain falls with IREF.
+     - ``runs/calibration.txt``; ``gain`` at ss_hot in CI

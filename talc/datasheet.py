@@ -208,7 +208,7 @@ def recalibration_text(record):
         raise DatasheetError(f"{CALIBRATION} has no cal_m200 line at {', '.join(missing)}")
     cold, room, hot, slow = (record[(-200, corner)] for corner in corners)
     found_at_room = ", found at 27 C," if round(room["cal_code"]) == 7 else ""
-    text = (f"A found code holds only near the temperature and supply at which it was found: at tt the best-f0 "
+    text = (f"A found code holds only near the temperature and supply at which it was found: in the record below, at tt the best-f0 "
             f"code moves from {cold['best_code']:.0f} at -40 C to {hot['best_code']:.0f} at 105 C, and code "
             f"7{found_at_room} reads a span of {hot['span_code7_mv']:.0f} mV at 105 C against "
             f"{hot['span_cal_mv']:.0f} mV at the code found there")

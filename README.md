@@ -29,7 +29,7 @@ The tuning bias servoes a replica of the feedback NMOS against a 300 kΩ res_hig
 
 In calibration mode TALC finds its own FTRIM code. A 100 fF MIM hangs on each sense node, its bottom plate at VSS in read-out, so both nodes carry the same capacitance. The logic scans the 16 codes with the SNSP MIM driven in phase with the carrier, then again with the SNSN MIM driven, and keeps the code and side of the largest demodulated output, read in the test's own direction (OUTP − OUTN in the SNSP pass, OUTN − OUTP in the SNSN pass). The sensor's own ΔC adds to the test on one side, so that pass wins, and a code whose output lags the carrier by more than 90° is never taken for a large one. The search maximises the read-out's own figure, the output in phase with the carrier, so a code is never judged by its centre frequency alone.
 
-A found code holds only near the temperature and supply at which it was found: at tt the best-f0 code moves from 9 at −40 °C to 5 at 105 °C, and code 7, found at 27 °C, reads a span of 281 mV at 105 °C against 424 mV at the code found there; a code four steps off can read with the wrong sign (code 7 at ss_hot, −49 mV; `runs/calibration.txt`). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved.
+A found code holds only near the temperature and supply at which it was found: at tt the best-f0 code moves from 9 at −40 °C to 5 at 105 °C, and code 7, found at 27 °C, reads a span of 281 mV at 105 °C against 424 mV at the code found there; a code four steps off can read with the wrong sign (code 7 at ss_hot, −49 mV; `runs/calibration.txt`, extracted core). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved.
 
 During the scan FAST opens the demodulator's 7 pF MIMs (τ of 3.4 µs at tt instead of 13.5 µs) and connects a second pole of 4.5 MΩ and 0.5 pF on each output ahead of the comparator, which takes the carrier's 1 MHz ripple from 3.3 % of the output to below 0.2 %. The comparison is made with an OTA (PMOS pair, 1 µA from VBQ) and a StrongARM latch:
 

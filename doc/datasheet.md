@@ -175,7 +175,7 @@ test capacitor driven on SNSP and then on SNSN, keeps the code and side of the l
 output read in the test's own direction, loads that code, and raises CALDONE once the read-out has
 settled at it. CALEN falling abandons a scan and puts FTRIM3 to FTRIM0 on the core at once. A
 power-down during a scan starts the calibration again after wake-up, and one after CALDONE keeps the
-code, with CALDONE low from PD rising until 100 carrier periods after PD falls. A found code holds only near the temperature and supply at which it was found: at tt the best-f0 code moves from 9 at -40 C to 5 at 105 C, and code 7, found at 27 C, reads a span of 281 mV at 105 C against 424 mV at the code found there; a code 4 steps off can read with the wrong sign (code 7 at ss_hot, -49 mV). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
+code, with CALDONE low from PD rising until 100 carrier periods after PD falls. A found code holds only near the temperature and supply at which it was found: in the record below, at tt the best-f0 code moves from 9 at -40 C to 5 at 105 C, and code 7, found at 27 C, reads a span of 281 mV at 105 C against 424 mV at the code found there; a code 4 steps off can read with the wrong sign (code 7 at ss_hot, -49 mV). The system must therefore start a calibration again, with a new rise of CALEN, after the temperature or the supply has moved. The rows `cal_readout_ratio`, `cal_time` and `cal_done_error` above are CI's, at
 ΔC = -200 fF. The record below is `runs/calibration.txt`, written by `make calibration` on
 2026-12-24 (extracted core, logic co-simulated in Icarus). The output ratio is the calibrated
 code's read-out output over the largest within two codes of the AC sweep's most sensitive code, from a
